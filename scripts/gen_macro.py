@@ -1,0 +1,119 @@
+#!/usr/bin/env python3
+"""Write the repetitive levels of the macro: macro/vt_array.spice and macro/vantram.spice."""
+
+import argparse
+from pathlib import Path
+
+ROWS, COLUMNS, BITS = 16, 16, 4
+REPLICA_ACTIVE = 3
+
+# estimated wire loads, fF
+WIRE = {"bitline": 5, "wordline": 8, "dataline": 4, "predecode": 4, "control": 10, "select": 8}
+
+
+def in_tile(row, column):
+    """The 2x2 tile of rows 0 and 1, columns 0 and 1 of each bit, lives in the slice or column group."""
+    return row < 2 and column % 4 < 2
+
+
+def array(replica_active=REPLICA_ACTIVE):
+    bitlines = " ".join(f"BL{c}" for c in range(COLUMNS)) + " " + " ".join(f"BLB{c}" for c in range(COLUMNS))
+    lines = ["* vt_array: the bitcells outside the slice tiles, and the replica column",
+             "* written by scripts/gen_macro.py; do not edit",
+             f".subckt vt_array {bitlines}",
+             "+ " + " ".join(f"WL{r}" for r in range(ROWS)) + " RBL RWL VDD VSS", "", "* data cells"]
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            if not in_tile(row, column):
+                lines.append(f"xc{row}_{column} BL{column} BLB{column} WL{row} VDD VSS vt_bitcell")
+    lines += ["", f"* replica column, {replica_active} cells pulling RBL and the rest held off"]
+    for row in range(ROWS):
+        wordline = "RWL" if row < replica_active else "VSS"
+        lines.append(f"xr{row} RBL {wordline} VDD VSS vt_rbitcell")
+    lines.append(".ends vt_array")
+    return "\n".join(lines) + "\n"
+
+
+def column_ports(bit):
+    """Ports of the slice (bit 0) or a column group, as nets of the macro."""
+    columns = range(4 * bit, 4 * bit + 4)
+    return ([f"BL{c}" for c in columns] + [f"BLB{c}" for c in columns] + ["WL0", "WL1"] + (["RBL"] if bit == 0 else [])
+            + [f"RSEL_B{i}" for i in range(4)] + [f"WSEL{i}" for i in range(4)]
+            + ["PRE_B", f"DL{bit}", f"DLB{bit}", "SAE", f"OUT{bit}", f"OUTB{bit}"] + (["DET"] if bit == 0 else []) + ["VVDD", "VDD", "VSS"])
+
+
+def macro():
+    pins = ([f"A{i}" for i in range(6)] + [f"D{i}" for i in range(BITS)] + ["WE", "SLEEP"]
+            + [f"Q{i}" for i in range(BITS)] + ["READY", "VDD", "VDDC", "VSS"])
+    lines = ["* vantram: 64 x 4 SRAM macro", "* written by scripts/gen_macro.py; do not edit",
+             ".include build/ctrl/vt_ctrl.spice", ".include macro/vt_slice.spice", ".include macro/vt_colgroup.spice",
+             ".include macro/vt_array.spice"]
+    for cell in ("bitcell", "rbitcell", "precharge", "colmux", "coldec", "wdrv", "sa", "predec", "wldrv",
+                 "detector", "timer", "dff", "dout", "header", "clamps", "pgood"):
+        lines.append(f".include cells/vt_{cell}.spice")
+    lines += ["", f".subckt vantram CLK {' '.join(pins)}", ""]
+
+    lines += ["* control, on its own supply pin",
+              "xctrl CLK GCLK SLEEP VGOOD RGOOD IDLE READY HDR_OFF CLAMP ISO PRST VDDC VSS vt_ctrl", ""]
+
+    lines += ["* sleep",
+              "xheader HDR_OFF LAST VVDD VDD VSS vt_header",
+              "xpgood HDR_OFF LAST VVDD RBL VGOOD RGOOD VDD VSS vt_pgood",
+              "xclamps CLAMP " + " ".join(f"WL{r}" for r in range(ROWS)) + " RWL VDD VSS vt_clamps", ""]
+
+    lines.append("* input registers")
+    for name in [f"A{i}" for i in range(6)] + [f"D{i}" for i in range(BITS)] + ["WE"]:
+        lines.append(f"xreg_{name.lower()} {name} GCLK {name}Q VVDD VDD VSS vt_dff")
+    lines.append("")
+
+    lines += ["* row decoder",
+              "xpredec_a A5Q A4Q PA0 PA1 PA2 PA3 VVDD VDD VSS vt_predec",
+              "xpredec_b A3Q A2Q PB0 PB1 PB2 PB3 VVDD VDD VSS vt_predec"]
+    for row in range(ROWS):
+        lines.append(f"xwl{row} PA{row >> 2} PB{row & 3} WLEN WL{row} VVDD VDD VSS vt_wldrv")
+    lines += ["", "* replica word line, its predecode inputs held selected",
+              "xrwl VVDD VVDD WLEN RWL VVDD VDD VSS vt_wldrv", ""]
+
+    lines += ["* column decode and timing",
+              "xcoldec A1Q A0Q WEQ " + " ".join(f"RSEL_B{i}" for i in range(4)) + " "
+              + " ".join(f"WSEL{i}" for i in range(4)) + " VVDD VDD VSS vt_coldec",
+              "xtimer GCLK WEQ DET PRST PRE_B WLEN SAE WEN LAT IDLE VVDD VDD VSS vt_timer", ""]
+
+    lines.append("* columns, bit 0 in the slice beside the replica")
+    lines.append("xslice " + " ".join(column_ports(0)) + " vt_slice")
+    for bit in range(1, BITS):
+        lines.append(f"xgroup{bit} " + " ".join(column_ports(bit)) + " vt_colgroup")
+    lines.append("xarray " + " ".join(f"BL{c}" for c in range(COLUMNS)) + " " + " ".join(f"BLB{c}" for c in range(COLUMNS))
+                 + " " + " ".join(f"WL{r}" for r in range(ROWS)) + " RBL RWL VDD VSS vt_array")
+    lines.append("")
+
+    lines.append("* write drivers and outputs")
+    for bit in range(BITS):
+        lines.append(f"xwdrv{bit} D{bit}Q WEN DL{bit} DLB{bit} VVDD VDD VSS vt_wdrv")
+    for bit in range(BITS):
+        lines.append(f"xdout{bit} OUT{bit} OUTB{bit} LAT PRST ISO Q{bit} VVDD VDD VSS vt_dout")
+    lines.append("")
+
+    lines.append("* estimated wire loads")
+    loads = [(f"BL{c}", "bitline") for c in range(COLUMNS)] + [(f"BLB{c}", "bitline") for c in range(COLUMNS)]
+    loads += [("RBL", "bitline")] + [(f"WL{r}", "wordline") for r in range(ROWS)] + [("RWL", "wordline")]
+    loads += [(f"DL{b}", "dataline") for b in range(BITS)] + [(f"DLB{b}", "dataline") for b in range(BITS)]
+    loads += [(f"P{half}{i}", "predecode") for half in "AB" for i in range(4)]
+    loads += [(net, "control") for net in ("GCLK", "PRE_B", "WLEN", "SAE", "WEN", "LAT")]
+    loads += [(f"RSEL_B{i}", "select") for i in range(4)] + [(f"WSEL{i}", "select") for i in range(4)]
+    for net, kind in loads:
+        lines.append(f"cw_{net.lower()} {net} VSS {WIRE[kind]}f")
+    lines.append(".ends vantram")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="macro")
+    args = parser.parse_args()
+    Path(args.out, "vt_array.spice").write_text(array())
+    Path(args.out, "vantram.spice").write_text(macro())
+
+
+if __name__ == "__main__":
+    main()
