@@ -27,8 +27,10 @@ benches/march.sp: scripts/gen_benches.py
 march: ctrl macro benches
 	signoff sim $(CONFIG) march --corner tt_025C_1v80
 
-test:
-	bash .ci/run
+test: ctrl macro benches
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
+	@echo "signoff/pending:"; cat signoff/pending
+	python3 -m pytest -q tests
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the macro benches whose stimulus is too long to type: benches/march.sp and its kin.
+"""Write the macro benches whose stimulus is too long to type (march, power, address and kin).
 
 Every bench drives the pins of benches/harness.spice. Inputs change at falling
 edges of CLK, so each rising edge sees a half period of setup and hold.
@@ -13,15 +13,18 @@ PERIOD = 20e-9
 EDGE = 100e-12
 WORDS, BITS = 64, 4
 INPUTS = [f"a{i}" for i in range(6)] + [f"d{i}" for i in range(BITS)] + ["we", "sleep"]
+STROBE = 15e-9
+SAVED = "v(q0) v(q1) v(q2) v(q3) v(xdut.lat) v(clk) v(ready) v(sleep) v(xdut.vvdd) v(vsup) v(vbench)"
+HEADER = "* written by scripts/gen_benches.py; do not edit"
 
 
 def checkerboard(word):
     """Physical checkerboard: column parity is A0 and row parity is A2."""
-    return (word & 1) ^ ((word >> 2) & 1)
+    return 0b1111 * ((word & 1) ^ ((word >> 2) & 1))
 
 
-def cell_node(word, bit):
-    """The storage node Q of a word's bit, as a node of the harness."""
+def cell_nodes(word, bit):
+    """The storage nodes Q and QB of a word's bit, as nodes of the harness."""
     row, select = word >> 2, word & 3
     column = 4 * bit + select
     if row < 2 and select < 2:
@@ -30,26 +33,34 @@ def cell_node(word, bit):
     return f"xdut.xarray.xc{row}_{column}.q", f"xdut.xarray.xc{row}_{column}.qb"
 
 
+def level(value):
+    return "{vdd}" if value else "0"
+
+
 @dataclass
 class Schedule:
     """Piecewise-linear levels (0 or 1) of every input pin, and the reads to check."""
 
     cycles: int = 0
-    levels: dict = field(default_factory=lambda: {name: [(0.0, 0)] for name in INPUTS})
+    levels: dict = field(default_factory=lambda: {name: [("0", 0)] for name in INPUTS})
     reads: list = field(default_factory=list)  # (rising edge time, word, expected data)
+    writes: list = field(default_factory=list)  # rising edge times
 
-    def rising(self, cycle):
-        return (cycle + 1) * PERIOD
+    def rising(self, cycle=None):
+        return ((self.cycles if cycle is None else cycle) + 1) * PERIOD
 
-    def set(self, name, time, level):
+    def set(self, name, time, value):
+        """time is seconds, or a brace expression of the deck's parameters."""
         points = self.levels[name]
-        if points[-1][1] != level:
-            points.append((time, points[-1][1]))
-            points.append((time + EDGE, level))
+        if points[-1][1] != value:
+            start = f"{time:.6g}" if isinstance(time, float) else time
+            end = f"{time + EDGE:.6g}" if isinstance(time, float) else time[:-1] + f"+{EDGE:g}}}"
+            points.append((start, points[-1][1]))
+            points.append((end, value))
 
-    def access(self, word, write, data=0):
+    def access(self, word, write, data=0, expect=None):
         """One access at the next rising edge; its inputs change at the falling edge before it."""
-        edge = self.rising(self.cycles)
+        edge = self.rising()
         change = edge - PERIOD / 2
         for bit in range(6):
             self.set(f"a{bit}", change, (word >> bit) & 1)
@@ -57,91 +68,318 @@ class Schedule:
         if write:
             for bit in range(BITS):
                 self.set(f"d{bit}", change, (data >> bit) & 1)
+            self.writes.append(edge)
         else:
-            self.reads.append((edge, word))
+            self.reads.append((edge, word, expect))
         self.cycles += 1
 
     def idle(self, cycles):
-        edge = self.rising(self.cycles)
-        self.set("we", edge - PERIOD / 2, 0)
+        self.set("we", self.rising() - PERIOD / 2, 0)
         self.cycles += cycles
 
-    def sleep(self, after_falling, cycles):
-        """SLEEP rises after_falling seconds after the next falling edge and stays high for cycles."""
-        start = self.rising(self.cycles) - PERIOD / 2 + after_falling
-        self.set("we", self.rising(self.cycles) - PERIOD / 2, 0)
+    def hold_inputs(self, value):
+        """All of A, D and WE to one level at the next falling edge; no access follows while asleep."""
+        change = self.rising() - PERIOD / 2
+        for name in INPUTS[:-1]:
+            self.set(name, change, value)
+
+    def sleep(self, start, cycles):
+        """SLEEP high from start (seconds or a brace expression) for cycles periods; the schedule goes on after it.
+
+        WE falls at the falling edge after the last access, so the access that may
+        still follow SLEEP is a read.
+        """
+        self.set("we", self.rising() - PERIOD / 2, 0)
         self.set("sleep", start, 1)
-        self.set("sleep", start + cycles * PERIOD, 0)
+        if isinstance(start, float):
+            self.set("sleep", start + cycles * PERIOD, 0)
+        else:
+            self.set("sleep", start[:-1] + f"+{cycles * PERIOD:g}}}", 0)
         self.cycles += cycles + 1
 
     def sources(self):
-        lines = [f"vs_clk s_clk 0 pulse(0 {{vdd}} {PERIOD - EDGE / 2:.4g} {EDGE:.4g} {EDGE:.4g} {PERIOD / 2 - EDGE:.4g} {PERIOD:.4g})"]
+        lines = [f"vs_clk s_clk 0 pulse(0 {{vdd}} {PERIOD - EDGE / 2:.6g} {EDGE:.6g} {EDGE:.6g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})"]
         for name in INPUTS:
-            points = " ".join(f"{time:.5g} {'{vdd}' if level else '0'}" for time, level in self.levels[name])
+            points = " ".join(f"{time} {level(value)}" for time, value in self.levels[name])
             lines.append(f"vs_{name} s_{name} 0 pwl({points})")
         return lines
 
     @property
     def stop(self):
-        return self.rising(self.cycles)
+        return self.rising()
 
 
-def power_up_state(pattern):
-    """.ic lines: controller in its power-up state, VVDD collapsed, the array holding pattern(word, bit)."""
-    lines = [".ic v(xdut.xctrl.awake)=0 v(xdut.xctrl.awake_n)={vdd} v(xdut.vvdd)=0"]
+def supplies(ramp=None):
+    if ramp is None:
+        return ["vsupply vsup 0 {vdd}", "vcontrol vsupc 0 {vdd}"]
+    return [f"vsupply vsup 0 pwl(0 0 {ramp:g} {{vdd}})", f"vcontrol vsupc 0 pwl(0 0 {ramp:g} {{vdd}})"]
+
+
+def array_state(pattern):
+    """.ic lines for the array holding pattern(word) in every word."""
+    lines = []
     for word in range(WORDS):
-        q, qb = cell_node(word, 0)
         nodes = []
         for bit in range(BITS):
-            q, qb = cell_node(word, bit)
-            level = pattern(word, bit)
-            nodes.append(f"v({q})={'{vdd}' if level else '0'} v({qb})={'0' if level else '{vdd}'}")
+            q, qb = cell_nodes(word, bit)
+            value = (pattern(word) >> bit) & 1
+            nodes.append(f"v({q})={level(value)} v({qb})={level(not value)}")
         lines.append(".ic " + " ".join(nodes))
     return lines
 
 
-def strobe_checks(schedule, expected, strobe=15e-9):
-    """A .control block that counts the bits read wrong or never strobed."""
-    lines = [".control", "save v(q0) v(q1) v(q2) v(q3) v(xdut.lat) v(clk) v(ready) v(sleep) v(xdut.vvdd) v(vsup)",
-             "run", "meas tran rail find v(vsup) at=1n", "let half = rail / 2", "let errors = 0"]
-    for index, (edge, word) in enumerate(schedule.reads):
-        lines.append(f"meas tran lat{index} max v(xdut.lat) from={edge:.5g} to={edge + strobe:.5g}")
-        lines.append(f"let errors = errors + {BITS} * (lat{index} < half)")
+POWER_UP = ".ic v(xdut.xctrl.awake)=0 v(xdut.xctrl.awake_n)={vdd} v(xdut.vvdd)=0"
+ASLEEP = ".ic v(xdut.xctrl.awake)=0 v(xdut.xctrl.awake_n)={vdd}"
+
+
+def read_checks(schedule):
+    """.control lines that count the bits read wrong or never strobed into errors."""
+    lines = ["let errors = 0"]
+    for index, (edge, word, expect) in enumerate(schedule.reads):
+        lines.append(f"meas tran lat{index} max v(xdut.lat) from={edge:.6g} to={edge + STROBE:.6g}")
+        lines.append(f"let errors = errors + {BITS} * (lat{index} lt half)")
         for bit in range(BITS):
-            want = expected(word, bit)
-            lines.append(f"meas tran q{index}_{bit} find v(q{bit}) at={edge + strobe:.5g}")
-            test = f"q{index}_{bit} < half" if want else f"q{index}_{bit} > half"
+            lines.append(f"meas tran q{index}_{bit} find v(q{bit}) at={edge + STROBE:.6g}")
+            test = f"q{index}_{bit} lt half" if (expect >> bit) & 1 else f"q{index}_{bit} gt half"
             lines.append(f"let errors = errors + ({test})")
-    lines += ["print errors", ".endc"]
     return lines
 
 
-def march():
+def deck(title, schedule, initial, checks, ramp=None, params=()):
+    """Every run starts from its .ic nodes and 0 V elsewhere (uic): the macro's operating point takes
+    longer to solve than the run, and a failed one leaves latches metastable."""
+    lines = [title, HEADER, ".include benches/harness.spice", ""]
+    lines += [f".param {name}={value}" for name, value in params]
+    lines += supplies(ramp) + schedule.sources() + [""] + initial + [""]
+    lines.append(f".tran 1n {schedule.stop:.6g} uic")
+    lines += [".control", f"save {SAVED}", "run", "meas tran rail find v(vbench) at=1n", "let half = rail / 2"]
+    lines += checks + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def march(words=WORDS):
+    """words below 64 gives the short march that estimates the whole one's CPU time."""
     schedule = Schedule()
     schedule.idle(3)
-    for word in range(WORDS):
-        schedule.access(word, True, 0b1111 * checkerboard(word))
-    schedule.sleep(2e-9, 6)
+    for word in range(words):
+        schedule.access(word, True, checkerboard(word))
+    schedule.sleep(schedule.rising() - PERIOD / 2 + 2e-9, 6)
+    schedule.idle(3)
+    for word in range(words):
+        schedule.access(word, False, expect=checkerboard(word))
+    schedule.idle(1)
+    initial = [POWER_UP] + array_state(lambda word: 0b1111 ^ checkerboard(word))
+    return deck("vantram march: checkerboard written to all 64 words, sleep, wake, all 64 read back",
+                schedule, initial, read_checks(schedule) + ["print errors"])
+
+
+POWER_PAIRS = [(0, 0b0000), (13, 0b1111), (18, 0b1010), (39, 0b0101), (44, 0b1111), (57, 0b0000), (50, 0b0110), (27, 0b1001)]
+
+
+def power():
+    """Reads and writes alternating, each read of the opposite data to the write before it, in another column."""
+    schedule = Schedule()
+    schedule.idle(3)
+    held = {}
+    for written, data in POWER_PAIRS:
+        read = written ^ 0b000101
+        held[read] = 0b1111 ^ data
+        schedule.access(written, True, data)
+        schedule.access(read, False, expect=held[read])
+    schedule.idle(1)
+    first, last = schedule.writes[0], schedule.rising(schedule.cycles - 1)
+    initial = [POWER_UP] + array_state(lambda word: held.get(word, 0))
+    checks = read_checks(schedule) + [
+        f"meas tran i_core avg i(vsupply) from={first:.6g} to={last:.6g}",
+        f"meas tran i_control avg i(vcontrol) from={first:.6g} to={last:.6g}",
+        "let p_active_uw = -rail * (i_core + i_control) * 1e6",
+        "let p_control_uw = -rail * i_control * 1e6",
+        "print p_active_uw p_control_uw errors"]
+    return deck("vantram power: reads and writes alternating at 50 MHz, each read of the opposite data", schedule, initial, checks)
+
+
+ENTRY_WORD, ENTRY_DATA = 63, 0b1010
+ENTRY_ROW = {60: 0b0110, 61: 0b1001, 62: 0b0011, 63: 0b0101}
+
+
+def sleep_entry():
+    """A write, then SLEEP at t_entry after its rising edge; wake and read the word and its row."""
+    schedule = Schedule()
+    schedule.idle(3)
+    edge = schedule.rising()
+    schedule.access(ENTRY_WORD, True, ENTRY_DATA)
+    schedule.sleep(f"{{{edge:.6g}+t_entry}}", 5)
+    schedule.idle(3)
+    expected = {**ENTRY_ROW, ENTRY_WORD: ENTRY_DATA}
+    for word in sorted(expected):
+        schedule.access(word, False, expect=expected[word])
+    schedule.idle(1)
+    initial = [POWER_UP] + array_state(lambda word: ENTRY_ROW.get(word, 0))
+    return deck("vantram sleep entry: SLEEP t_entry after a write edge, then wake and read the row", schedule, initial,
+                read_checks(schedule) + ["print errors"], params=[("t_entry", "2.7n")])
+
+
+ROW_TEST_ROW, ROW_TEST_DATA = 10, [0b1001, 0b0110, 0b1100, 0b0011]
+
+
+def address():
+    """Each row's number into one word of that row, then four values into the columns of one row."""
+    schedule = Schedule()
+    schedule.idle(3)
+    rows = {4 * row + (row & 3): row for row in range(16)}
+    for word, data in rows.items():
+        schedule.access(word, True, data)
+    for word, data in rows.items():
+        schedule.access(word, False, expect=data)
+    columns = {4 * ROW_TEST_ROW + column: data for column, data in enumerate(ROW_TEST_DATA)}
+    for word, data in columns.items():
+        schedule.access(word, True, data)
+    for word, data in columns.items():
+        schedule.access(word, False, expect=data)
+    schedule.idle(1)
+    initial = [POWER_UP] + array_state(lambda word: 0b1111 ^ (word >> 2))
+    return deck("vantram address: row numbers into one word a row, then four values in one row", schedule, initial,
+                read_checks(schedule) + ["print errors"])
+
+
+def powerup():
+    """Both supplies ramp from 0 with SLEEP low and the clock running; then a write and a read of two words."""
+    schedule = Schedule()
+    schedule.idle(6)
+    schedule.access(5, True, 0b1010)
+    schedule.access(58, True, 0b0101)
+    schedule.access(5, False, expect=0b1010)
+    schedule.access(58, False, expect=0b0101)
+    schedule.idle(1)
+    return deck("vantram power-up: supplies ramp with SLEEP low, then writes and reads", schedule, [],
+                read_checks(schedule) + ["print errors"], ramp=20e-9)
+
+
+WAKE_WORD = 23
+WAKE_FALL = 41e-9
+WAKE_SPAN = 110e-9
+
+
+def wake():
+    """SLEEP falls with VVDD collapsed; reads of a word holding 1111 at every edge; three clock phases.
+
+    The first run finds when the awake latch sets after SLEEP falls. The next
+    two move SLEEP so that it sets just after a falling edge of CLK (the
+    longest wait) and just before one (the enable flop's closest call).
+    """
+    lines = ["vantram wake: SLEEP falling to the first correct read, over clock phases", HEADER,
+             ".include benches/harness.spice", "", ".param phase=0"]
+    lines += supplies()
+    lines.append(f"vs_clk s_clk 0 pulse(0 {{vdd}} {PERIOD - EDGE / 2:.6g} {EDGE:.6g} {EDGE:.6g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})")
+    for bit in range(6):
+        lines.append(f"vs_a{bit} s_a{bit} 0 {level((WAKE_WORD >> bit) & 1)}")
+    lines += [f"vs_d{bit} s_d{bit} 0 0" for bit in range(BITS)] + ["vs_we s_we 0 0"]
+    lines.append(f"vs_sleep s_sleep 0 pwl(0 {{vdd}} {{{WAKE_FALL:.6g}+phase}} {{vdd}} {{{WAKE_FALL:.6g}+phase+{EDGE:g}}} 0)")
+    lines += ["", ASLEEP, ".ic v(xdut.vvdd)=0"] + array_state(lambda word: 0b1111 if word == WAKE_WORD else 0)
+    lines += ["", f".tran 1n {WAKE_SPAN:.6g} uic", ".control",
+              f"save {SAVED} v(xdut.gclk) v(xdut.xctrl.awake)",
+              "let t_wake = 0", "let gclk_min = 1", "let vvdd_min = 2", "let tries = 0",
+              "let phase = 0",
+              "while tries < 3",
+              "  alterparam phase = $&phase",
+              "  reset",
+              "  run",
+              "  meas tran rail find v(vbench) at=1n",
+              "  let half = rail / 2",
+              f"  let fall = {WAKE_FALL:.6g} + phase",
+              "  meas tran t_awake when v(xdut.xctrl.awake)=$&half rise=1 from=$&fall",
+              "  meas tran t_q0 when v(q0)=$&half rise=1 from=$&fall",
+              "  meas tran t_q1 when v(q1)=$&half rise=1 from=$&fall",
+              "  meas tran t_q2 when v(q2)=$&half rise=1 from=$&fall",
+              "  meas tran t_q3 when v(q3)=$&half rise=1 from=$&fall",
+              "  meas tran g_rise when v(xdut.gclk)=$&half rise=1 from=$&fall",
+              "  meas tran g_fall when v(xdut.gclk)=$&half fall=1 from=$&g_rise",
+              "  meas tran g_next when v(xdut.gclk)=$&half rise=1 from=$&g_fall",
+              "  meas tran g_second when v(xdut.gclk)=$&half fall=1 from=$&g_next",
+              "  let access_end = g_rise + 10e-9",
+              "  meas tran v_first min v(xdut.vvdd) from=$&g_rise to=$&access_end",
+              "  let done = max(max(t_q0, t_q1), max(t_q2, t_q3)) - fall",
+              "  let t_wake = max(t_wake, done)",
+              "  let gclk_min = min(gclk_min, min(g_fall - g_rise, g_second - g_next))",
+              "  let vvdd_min = min(vvdd_min, v_first / rail)",
+              "  print phase done",
+              "  let delay = t_awake - fall",
+              f"  let falling = {PERIOD / 2:.6g} + {PERIOD:.6g} * ceil(({WAKE_FALL:.6g} + delay - {PERIOD / 2:.6g}) / {PERIOD:.6g})",
+              "  if tries = 0",
+              "    let phase = falling + 0.2e-9 - delay - " + f"{WAKE_FALL:.6g}",
+              "  else",
+              "    let phase = falling - 0.05e-9 - delay - " + f"{WAKE_FALL:.6g}",
+              "  end",
+              "  let tries = tries + 1",
+              "end",
+              "let t_wake_ns = t_wake * 1e9",
+              "let gclk_min_ns = gclk_min * 1e9",
+              "let vvdd_min_pct = vvdd_min * 100",
+              "print t_wake_ns gclk_min_ns vvdd_min_pct",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+SLEEP_SETTLE = 200e-9
+
+
+def sleep():
+    """Sleep from a collapsed VVDD and discharged bitlines, current in two windows, then wake and read all 64 words.
+
+    Starting every gated node at 0 V gives the header its whole VDD across it and
+    the cells' pass gates their largest leakage, so the current can only be
+    higher than the settled one; the drift between the windows shows that it is
+    no longer changing.
+
+    A, D and WE are held high in sleep, so the input drivers' current shows
+    any path from a pin into the gated rail.
+    """
+    schedule = Schedule()
+    for name in INPUTS:
+        schedule.levels[name] = [("0", 1)]
+    schedule.cycles = int(SLEEP_SETTLE / PERIOD)
+    schedule.set("sleep", SLEEP_SETTLE + 2e-9, 0)
+    schedule.hold_inputs(0)
     schedule.idle(3)
     for word in range(WORDS):
-        schedule.access(word, False)
+        schedule.access(word, False, expect=checkerboard(word))
     schedule.idle(1)
-    lines = ["vantram march: checkerboard written to all 64 words, sleep, wake, all 64 read back",
-             "* written by scripts/gen_benches.py; do not edit",
-             ".include benches/harness.spice", ""]
-    lines += schedule.sources() + [""]
-    lines += power_up_state(lambda word, bit: 1 - checkerboard(word)) + [""]
-    lines.append(f".tran 1n {schedule.stop:.5g}")
-    lines += strobe_checks(schedule, lambda word, bit: checkerboard(word))
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+    final = schedule.stop - 1e-9
+    checks = [f"meas tran i_early avg i(vsupply) from={SLEEP_SETTLE / 4:.6g} to={SLEEP_SETTLE / 2:.6g}",
+              f"meas tran i_late avg i(vsupply) from={SLEEP_SETTLE * 3 / 4:.6g} to={SLEEP_SETTLE:.6g}",
+              f"meas tran i_drivers avg i(vbench) from={SLEEP_SETTLE * 3 / 4:.6g} to={SLEEP_SETTLE:.6g}",
+              f"meas tran vvdd_sleep find v(xdut.vvdd) at={SLEEP_SETTLE:.6g}",
+              "let i_sleep_ua = -i_late * 1e6",
+              "let i_drift_pct = 100 * abs(i_late - i_early) / abs(i_late)",
+              "let i_driver_ua = -i_drivers * 1e6"]
+    checks += read_checks(schedule)
+    for word in range(WORDS):
+        for bit in range(BITS):
+            q, _ = cell_nodes(word, bit)
+            name = f"s{word}_{bit}"
+            checks.append(f"meas tran {name} find v({q}) at={final:.6g}")
+            want = (checkerboard(word) >> bit) & 1
+            checks.append(f"let errors = errors + ({name} {'lt' if want else 'gt'} half)")
+    checks.append("print i_sleep_ua i_drift_pct i_driver_ua vvdd_sleep errors")
+    initial = [ASLEEP] + array_state(checkerboard)
+    return deck("vantram sleep: settled sleep current with the pins held high, then wake and read all words",
+                schedule, initial, checks)
+
+
+BENCHES = {"march": march, "power": power, "sleep_entry": sleep_entry, "address": address, "powerup": powerup,
+           "wake": wake, "sleep": sleep}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--out", default="benches")
+    parser.add_argument("--short-march", type=int, metavar="WORDS", help="write only march_short.sp, of WORDS words")
     args = parser.parse_args()
-    Path(args.out, "march.sp").write_text(march())
+    if args.short_march:
+        Path(args.out, "march_short.sp").write_text(march(args.short_march))
+        return
+    for name, write in BENCHES.items():
+        Path(args.out, f"{name}.sp").write_text(write())
 
 
 if __name__ == "__main__":

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation,
+with each finding checked against the kit's files or the sign-off command
+before the plan was changed. A second reading of the plan added the cases
+R1 to R4. Each row names the failing case, its severity, the fix (or the
+reason for none) and the test or run that covers it. A pending key means
+that the covering part is not built yet and stands in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A write of 0 leaves a data line near 0 V at ss cold; the next read of
+       a 1 in another column of the bit shares that charge with its bitline,
+       which drops about 0.4 V, and the SA reads 0. After sleep both data
+       lines start near 0 V.
+     - serious
+     - Data lines are precharged and equalised on PRE_B, and held on by
+       PRST during wake (vt_colmux).
+     - power bench, ``power.errors`` (row ``opposite_read_errors``, every
+       corner); the wake bench's first read
+   * - 2
+     - A ready signal landing inside the clock gate's setup window gives a
+       runt or late GCLK, and some registers capture while others do not.
+     - serious
+     - READY and the gate's enable come from one flop on CLK falling, so
+       every GCLK pulse is whole; the wake budget is 4 + 30 + 5 ns.
+     - wake bench, phase sweep at every corner, shortest GCLK pulse printed
+       (row ``wake_gclk_pulse``)
+   * - 3
+     - SLEEP closing the clock gate at once cuts a started GCLK pulse below
+       a register's minimum width.
+     - serious
+     - The enable changes only at the falling-edge flop; ISO forces GCLK off
+       once entry is done; READY still falls at once.
+     - Icarus sweep of SLEEP across CLK (pending ``ctrl_bench``); the
+       sleep-entry sweep on transistors (row ``sleep_entry_errors``)
+   * - 4
+     - SLEEP 2.7 ns after a write edge at fs cold clamps the word line in
+       mid-flip; the word reads back wrong after wake.
+     - serious
+     - A busy record in the controller, set by each GCLK pulse and cleared
+       when IDLE has fallen and risen again; entry waits for it unless VGOOD
+       is low. VGOOD (rail) and RGOOD (replica bitline) are separate.
+     - sleep-entry sweep at 0.3, 1, 2, 2.7 and 3.5 ns at ss and fs cold
+       (row ``sleep_entry_errors``); Icarus with IDLE lagging GCLK (pending
+       ``ctrl_bench``)
+   * - 5
+     - The weak-cell shift had the wrong sign, and setting delvto dropped the
+       corner's own shift, so the "weak" cell was 4 sigma strong.
+     - serious
+     - dVt_i = -4 s_i^2 g_i / sigma_I is added to the device's own delvto;
+       the read bench prints the shifts and the current ratio.
+     - ``tests/test_weak_cell.py`` (known answer, sign, factor of 2); read
+       bench prints the ratio at every corner
+   * - 6
+     - The kit's skewed sections are the reverse of the names' usual meaning,
+       so the write extension was sized at the easiest write corner.
+     - serious
+     - Corners fs_m20C_1v62 (write, cell current) and sf_085C_1v62 (read
+       stability); write sizes and extension taken at fs cold.
+     - march and rsnm at every corner; write-margin bench at fs cold (row
+       ``write_margin``)
+   * - 7
+     - The march does not fit its CPU budget: about 16,000 unknowns and up
+       to 175,000 time points, 37 to 130 minutes a corner.
+     - serious
+     - The march is measured early and its minutes set with margin; sleep
+       and wake start the array by .ic; faults only on short benches.
+     - CPU times in the README's results
+   * - 8
+     - The replica bitline lacked the data line and SA gate, so it tripped
+       early and untracked delay set most of the differential.
+     - moderate
+     - RBL carries the whole sense-path load; k is chosen with the
+       differential it gives; trip-to-SAE is kept well below the replica
+       delay.
+     - self-timer bench prints the differential at the trip and at SAE for
+       rows 0 and 15; model comparison (pending ``model``)
+   * - 9
+     - Clock-to-Q budget of 4.0 ns was short for hd-cell delays at ss cold.
+     - moderate
+     - Budget 5.0 ns; 4 ns stays a stretch goal.
+     - read bench stage times
+   * - 10
+     - The wake bench could time the first read at ISO release when Q
+       already matched.
+     - moderate
+     - The output latch is cleared by PRST; the first read after wake holds
+       1111.
+     - planted fault ``no_first_load`` must fail the wake row
+   * - 11
+     - Ready could rise before the header carries an access, and the first
+       access droops VVDD about 20%.
+     - moderate
+     - VGOOD waits for the header's last soft-start stage.
+     - wake bench prints the VVDD minimum of the first access (row
+       ``wake_vvdd_min``)
+   * - 12
+     - Power-up with SLEEP low left READY unknown.
+     - moderate
+     - The awake latch is cleared whenever VGOOD is low; wake starts on the
+       level.
+     - power-up bench with SLEEP low, a write and a read (row
+       ``powerup_errors``); Icarus reset test (pending ``ctrl_bench``)
+   * - 13
+     - A pin held high in sleep could back-power the gated rail through a
+       transmission-gate input.
+     - moderate
+     - Pins and always-on signals reach gated logic only at gates; IDLE
+       enters through an isolation cell.
+     - sleep bench holds A, D and WE high and prints the input drivers'
+       current (row ``sleep_driver_current``)
+   * - 14
+     - The pfet's mismatch was overstated in the kit notes.
+     - moderate
+     - Notes corrected.
+     - none needed; ``tests/test_weak_cell.py`` checks the pfet sigma
