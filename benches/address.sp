@@ -84,9 +84,9 @@ vs_sleep s_sleep 0 pwl(0 0)
 .ic v(xdut.xarray.xc15_2.q)=0 v(xdut.xarray.xc15_2.qb)={vdd} v(xdut.xarray.xc15_6.q)=0 v(xdut.xarray.xc15_6.qb)={vdd} v(xdut.xarray.xc15_10.q)=0 v(xdut.xarray.xc15_10.qb)={vdd} v(xdut.xarray.xc15_14.q)=0 v(xdut.xarray.xc15_14.qb)={vdd}
 .ic v(xdut.xarray.xc15_3.q)=0 v(xdut.xarray.xc15_3.qb)={vdd} v(xdut.xarray.xc15_7.q)=0 v(xdut.xarray.xc15_7.qb)={vdd} v(xdut.xarray.xc15_11.q)=0 v(xdut.xarray.xc15_11.qb)={vdd} v(xdut.xarray.xc15_15.q)=0 v(xdut.xarray.xc15_15.qb)={vdd}
 
-.tran 1n 9e-07 uic
+.tran 2n 9e-07 uic
 .control
-save v(q0) v(q1) v(q2) v(q3) v(xdut.lat) v(clk) v(ready) v(sleep) v(xdut.vvdd) v(vsup) v(vbench)
+save v(q0) v(q1) v(q2) v(q3) v(xdut.lat) v(clk) v(ready) v(sleep) v(xdut.vvdd) v(vsup) v(vbench) i(vsupply) i(vcontrol) i(vbench)
 run
 meas tran rail find v(vbench) at=1n
 let half = rail / 2

@@ -19,9 +19,9 @@ vs_we s_we 0 pwl(0 0 1.3e-07 0 1.301e-07 {vdd} 1.7e-07 {vdd} 1.701e-07 0)
 vs_sleep s_sleep 0 pwl(0 0)
 
 
-.tran 1n 2.4e-07 uic
+.tran 2n 2.4e-07 uic
 .control
-save v(q0) v(q1) v(q2) v(q3) v(xdut.lat) v(clk) v(ready) v(sleep) v(xdut.vvdd) v(vsup) v(vbench)
+save v(q0) v(q1) v(q2) v(q3) v(xdut.lat) v(clk) v(ready) v(sleep) v(xdut.vvdd) v(vsup) v(vbench) i(vsupply) i(vcontrol) i(vbench)
 run
 meas tran rail find v(vbench) at=1n
 let half = rail / 2

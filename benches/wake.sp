@@ -86,9 +86,9 @@ vs_sleep s_sleep 0 pwl(0 {vdd} {4.1e-08+phase} {vdd} {4.1e-08+phase+1e-10} 0)
 .ic v(xdut.xarray.xc15_2.q)=0 v(xdut.xarray.xc15_2.qb)={vdd} v(xdut.xarray.xc15_6.q)=0 v(xdut.xarray.xc15_6.qb)={vdd} v(xdut.xarray.xc15_10.q)=0 v(xdut.xarray.xc15_10.qb)={vdd} v(xdut.xarray.xc15_14.q)=0 v(xdut.xarray.xc15_14.qb)={vdd}
 .ic v(xdut.xarray.xc15_3.q)=0 v(xdut.xarray.xc15_3.qb)={vdd} v(xdut.xarray.xc15_7.q)=0 v(xdut.xarray.xc15_7.qb)={vdd} v(xdut.xarray.xc15_11.q)=0 v(xdut.xarray.xc15_11.qb)={vdd} v(xdut.xarray.xc15_15.q)=0 v(xdut.xarray.xc15_15.qb)={vdd}
 
-.tran 1n 1.1e-07 uic
+.tran 2n 1.1e-07 uic
 .control
-save v(q0) v(q1) v(q2) v(q3) v(xdut.lat) v(clk) v(ready) v(sleep) v(xdut.vvdd) v(vsup) v(vbench) v(xdut.gclk) v(xdut.xctrl.awake)
+save v(q0) v(q1) v(q2) v(q3) v(xdut.lat) v(clk) v(ready) v(sleep) v(xdut.vvdd) v(vsup) v(vbench) i(vsupply) i(vcontrol) i(vbench) v(xdut.gclk) v(xdut.xctrl.awake)
 let t_wake = 0
 let gclk_min = 1
 let vvdd_min = 2
@@ -120,7 +120,7 @@ while tries < 3
   let delay = t_awake - fall
   let falling = 1e-08 + 2e-08 * ceil((4.1e-08 + delay - 1e-08) / 2e-08)
   if tries = 0
-    let phase = falling + 0.2e-9 - delay - 4.1e-08
+    let phase = falling + 0.8e-9 - delay - 4.1e-08
   else
     let phase = falling - 0.05e-9 - delay - 4.1e-08
   end

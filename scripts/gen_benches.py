@@ -14,7 +14,7 @@ EDGE = 100e-12
 WORDS, BITS = 64, 4
 INPUTS = [f"a{i}" for i in range(6)] + [f"d{i}" for i in range(BITS)] + ["we", "sleep"]
 STROBE = 15e-9
-SAVED = "v(q0) v(q1) v(q2) v(q3) v(xdut.lat) v(clk) v(ready) v(sleep) v(xdut.vvdd) v(vsup) v(vbench)"
+SAVED = "v(q0) v(q1) v(q2) v(q3) v(xdut.lat) v(clk) v(ready) v(sleep) v(xdut.vvdd) v(vsup) v(vbench) i(vsupply) i(vcontrol) i(vbench)"
 HEADER = "* written by scripts/gen_benches.py; do not edit"
 
 
@@ -151,7 +151,7 @@ def deck(title, schedule, initial, checks, ramp=None, params=()):
     lines = [title, HEADER, ".include benches/harness.spice", ""]
     lines += [f".param {name}={value}" for name, value in params]
     lines += supplies(ramp) + schedule.sources() + [""] + initial + [""]
-    lines.append(f".tran 1n {schedule.stop:.6g} uic")
+    lines.append(f".tran 2n {schedule.stop:.6g} uic")
     lines += [".control", f"save {SAVED}", "run", "meas tran rail find v(vbench) at=1n", "let half = rail / 2"]
     lines += checks + [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -264,8 +264,9 @@ def wake():
     """SLEEP falls with VVDD collapsed; reads of a word holding 1111 at every edge; three clock phases.
 
     The first run finds when the awake latch sets after SLEEP falls. The next
-    two move SLEEP so that it sets just after a falling edge of CLK (the
-    longest wait) and just before one (the enable flop's closest call).
+    two move SLEEP so that it sets 0.8 ns after a falling edge of the CLK
+    source (past the pin driver and the enable flop's hold, so the longest
+    wait) and 0.05 ns before one (the enable flop's closest call).
     """
     lines = ["vantram wake: SLEEP falling to the first correct read, over clock phases", HEADER,
              ".include benches/harness.spice", "", ".param phase=0"]
@@ -276,7 +277,7 @@ def wake():
     lines += [f"vs_d{bit} s_d{bit} 0 0" for bit in range(BITS)] + ["vs_we s_we 0 0"]
     lines.append(f"vs_sleep s_sleep 0 pwl(0 {{vdd}} {{{WAKE_FALL:.6g}+phase}} {{vdd}} {{{WAKE_FALL:.6g}+phase+{EDGE:g}}} 0)")
     lines += ["", ASLEEP, ".ic v(xdut.vvdd)=0"] + array_state(lambda word: 0b1111 if word == WAKE_WORD else 0)
-    lines += ["", f".tran 1n {WAKE_SPAN:.6g} uic", ".control",
+    lines += ["", f".tran 2n {WAKE_SPAN:.6g} uic", ".control",
               f"save {SAVED} v(xdut.gclk) v(xdut.xctrl.awake)",
               "let t_wake = 0", "let gclk_min = 1", "let vvdd_min = 2", "let tries = 0",
               "let phase = 0",
@@ -306,7 +307,7 @@ def wake():
               "  let delay = t_awake - fall",
               f"  let falling = {PERIOD / 2:.6g} + {PERIOD:.6g} * ceil(({WAKE_FALL:.6g} + delay - {PERIOD / 2:.6g}) / {PERIOD:.6g})",
               "  if tries = 0",
-              "    let phase = falling + 0.2e-9 - delay - " + f"{WAKE_FALL:.6g}",
+              "    let phase = falling + 0.8e-9 - delay - " + f"{WAKE_FALL:.6g}",
               "  else",
               "    let phase = falling - 0.05e-9 - delay - " + f"{WAKE_FALL:.6g}",
               "  end",
