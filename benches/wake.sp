@@ -86,7 +86,7 @@ vs_sleep s_sleep 0 pwl(0 {vdd} {4.1e-08+phase} {vdd} {4.1e-08+phase+1e-10} 0)
 .ic v(xdut.xarray.xc15_2.q)=0 v(xdut.xarray.xc15_2.qb)={vdd} v(xdut.xarray.xc15_6.q)=0 v(xdut.xarray.xc15_6.qb)={vdd} v(xdut.xarray.xc15_10.q)=0 v(xdut.xarray.xc15_10.qb)={vdd} v(xdut.xarray.xc15_14.q)=0 v(xdut.xarray.xc15_14.qb)={vdd}
 .ic v(xdut.xarray.xc15_3.q)=0 v(xdut.xarray.xc15_3.qb)={vdd} v(xdut.xarray.xc15_7.q)=0 v(xdut.xarray.xc15_7.qb)={vdd} v(xdut.xarray.xc15_11.q)=0 v(xdut.xarray.xc15_11.qb)={vdd} v(xdut.xarray.xc15_15.q)=0 v(xdut.xarray.xc15_15.qb)={vdd}
 
-.tran 2n 1.1e-07 uic
+.tran 2n 1.3e-07 uic
 .control
 save v(q0) v(q1) v(q2) v(q3) v(xdut.lat) v(clk) v(ready) v(sleep) v(xdut.vvdd) v(vsup) v(vbench) i(vsupply) i(vcontrol) i(vbench) v(xdut.gclk) v(xdut.xctrl.awake)
 let t_wake = 0

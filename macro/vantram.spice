@@ -78,6 +78,11 @@ xgroup2 BL8 BL9 BL10 BL11 BLB8 BLB9 BLB10 BLB11 WL0 WL1 RSEL_B0 RSEL_B1 RSEL_B2 
 xgroup3 BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15 WL0 WL1 RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 WSEL0 WSEL1 WSEL2 WSEL3 PRE_B DL3 DLB3 SAE OUT3 OUTB3 VVDD VDD VSS vt_colgroup
 xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RBL RWL VDD VSS vt_array
 
+* replica sense path: RBL sees the mux, data line, write driver and SA input of a bit
+xrmux RBL VVDD VVDD VVDD VVDD VVDD VVDD VVDD VSS VVDD VVDD VVDD VSS VSS VSS VSS PRE_B RDL RDLB VVDD VDD VSS vt_colmux
+xrwdrv VSS VSS RDL RDLB VVDD VDD VSS vt_wdrv
+xrsa RDL RDLB VSS ROUT ROUTB VVDD VDD VSS vt_sa
+
 * write drivers and outputs
 xwdrv0 D0Q WEN DL0 DLB0 VVDD VDD VSS vt_wdrv
 xwdrv1 D1Q WEN DL1 DLB1 VVDD VDD VSS vt_wdrv
@@ -147,20 +152,23 @@ cw_dlb0 DLB0 VSS 4f
 cw_dlb1 DLB1 VSS 4f
 cw_dlb2 DLB2 VSS 4f
 cw_dlb3 DLB3 VSS 4f
-cw_pa0 PA0 VSS 4f
-cw_pa1 PA1 VSS 4f
-cw_pa2 PA2 VSS 4f
-cw_pa3 PA3 VSS 4f
-cw_pb0 PB0 VSS 4f
-cw_pb1 PB1 VSS 4f
-cw_pb2 PB2 VSS 4f
-cw_pb3 PB3 VSS 4f
-cw_gclk GCLK VSS 10f
-cw_pre_b PRE_B VSS 10f
+cw_rdl RDL VSS 4f
+cw_rdlb RDLB VSS 4f
+cw_pa0 PA0 VSS 5f
+cw_pa1 PA1 VSS 5f
+cw_pa2 PA2 VSS 5f
+cw_pa3 PA3 VSS 5f
+cw_pb0 PB0 VSS 5f
+cw_pb1 PB1 VSS 5f
+cw_pb2 PB2 VSS 5f
+cw_pb3 PB3 VSS 5f
+cw_gclk GCLK VSS 15f
+cw_pre_b PRE_B VSS 20f
 cw_wlen WLEN VSS 10f
-cw_sae SAE VSS 10f
+cw_sae SAE VSS 15f
 cw_wen WEN VSS 10f
 cw_lat LAT VSS 10f
+cw_det DET VSS 10f
 cw_rsel_b0 RSEL_B0 VSS 8f
 cw_rsel_b1 RSEL_B1 VSS 8f
 cw_rsel_b2 RSEL_B2 VSS 8f

@@ -257,7 +257,7 @@ def powerup():
 
 WAKE_WORD = 23
 WAKE_FALL = 41e-9
-WAKE_SPAN = 110e-9
+WAKE_SPAN = 130e-9
 
 
 def wake():

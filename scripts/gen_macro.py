@@ -5,10 +5,11 @@ import argparse
 from pathlib import Path
 
 ROWS, COLUMNS, BITS = 16, 16, 4
-REPLICA_ACTIVE = 3
+REPLICA_ACTIVE = 2
 
 # estimated wire loads, fF
-WIRE = {"bitline": 5, "wordline": 8, "dataline": 4, "predecode": 4, "control": 10, "select": 8}
+WIRE = {"bitline": 5, "wordline": 8, "dataline": 4, "predecode": 5, "select": 8,
+        "DET": 10, "SAE": 15, "PRE_B": 20, "WLEN": 10, "WEN": 10, "LAT": 10, "GCLK": 15}
 
 
 def in_tile(row, column):
@@ -85,7 +86,10 @@ def macro():
         lines.append(f"xgroup{bit} " + " ".join(column_ports(bit)) + " vt_colgroup")
     lines.append("xarray " + " ".join(f"BL{c}" for c in range(COLUMNS)) + " " + " ".join(f"BLB{c}" for c in range(COLUMNS))
                  + " " + " ".join(f"WL{r}" for r in range(ROWS)) + " RBL RWL VDD VSS vt_array")
-    lines.append("")
+    lines += ["", "* replica sense path: RBL sees the mux, data line, write driver and SA input of a bit",
+              "xrmux RBL VVDD VVDD VVDD VVDD VVDD VVDD VVDD VSS VVDD VVDD VVDD VSS VSS VSS VSS PRE_B RDL RDLB VVDD VDD VSS vt_colmux",
+              "xrwdrv VSS VSS RDL RDLB VVDD VDD VSS vt_wdrv",
+              "xrsa RDL RDLB VSS ROUT ROUTB VVDD VDD VSS vt_sa", ""]
 
     lines.append("* write drivers and outputs")
     for bit in range(BITS):
@@ -98,8 +102,9 @@ def macro():
     loads = [(f"BL{c}", "bitline") for c in range(COLUMNS)] + [(f"BLB{c}", "bitline") for c in range(COLUMNS)]
     loads += [("RBL", "bitline")] + [(f"WL{r}", "wordline") for r in range(ROWS)] + [("RWL", "wordline")]
     loads += [(f"DL{b}", "dataline") for b in range(BITS)] + [(f"DLB{b}", "dataline") for b in range(BITS)]
+    loads += [("RDL", "dataline"), ("RDLB", "dataline")]
     loads += [(f"P{half}{i}", "predecode") for half in "AB" for i in range(4)]
-    loads += [(net, "control") for net in ("GCLK", "PRE_B", "WLEN", "SAE", "WEN", "LAT")]
+    loads += [(net, net) for net in ("GCLK", "PRE_B", "WLEN", "SAE", "WEN", "LAT", "DET")]
     loads += [(f"RSEL_B{i}", "select") for i in range(4)] + [(f"WSEL{i}", "select") for i in range(4)]
     for net, kind in loads:
         lines.append(f"cw_{net.lower()} {net} VSS {WIRE[kind]}f")
