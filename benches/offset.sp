@@ -10,13 +10,13 @@ sense amplifier input offset of vt_slice, bisected on the bitline differential o
 .param dv=0
 .param droop=0.15
 
-* supplies; vvdd stands in for the header with its own 1 ohm
+* supplies, vvdd with its own 1 ohm in place of the header
 Vsupply supply 0 {vdd}
 Rvdd supply vdd 1
 Rvvdd supply vvdd 1
 Vbench bench 0 {vdd}
 
-* bench drivers: precharge off and column 0 selected at 1 ns, SAE at 2 ns
+* bench drivers, precharge off and column 0 selected at 1 ns, SAE at 2 ns
 Vpre_b pre_b_src 0 pwl(0 0 1n 0 1.05n {vdd})
 Vrsel_b0 rsel_b0_src 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
 Vrsel_b1 rsel_b1_src 0 {vdd}
@@ -35,8 +35,9 @@ Xwsel2_buf wsel_src 0 0 bench bench wsel2 sky130_fd_sc_hd__buf_2
 Xwsel3_buf wsel_src 0 0 bench bench wsel3 sky130_fd_sc_hd__buf_2
 Xsae_buf sae_src 0 0 bench bench sae sky130_fd_sc_hd__buf_2
 
-* read of column 0: both lines droop from the precharge level while the precharge is off, and the
-* 1 kohm keeps the sources from pinning the lines against the precharge, the mux or the SA kickback
+* column 0 read
+* Both lines droop once the precharge is off. The 1 kohm lets the SA kickback move the lines as it
+* would a floating bitline, at the cost of reading a little pessimistic against one.
 Vbl bl_src 0 pwl(0 {vdd} 1.1n {vdd} 1.7n {vdd - droop + dv / 2000})
 Vblb blb_src 0 pwl(0 {vdd} 1.1n {vdd} 1.7n {vdd - droop - dv / 2000})
 Rbl bl_src bl0 1k
@@ -68,15 +69,19 @@ Xdetload det 0 0 vdd vvdd detload sky130_fd_sc_hd__inv_1
 .ic v(xslice.xc00.q)=0 v(xslice.xc00.qb)={vdd} v(xslice.xc01.q)=0 v(xslice.xc01.qb)={vdd}
 .ic v(xslice.xc10.q)={vdd} v(xslice.xc10.qb)=0 v(xslice.xc11.q)={vdd} v(xslice.xc11.qb)=0
 
+* The decision near the offset hangs on the kickback at SAE, which the default reltol gets wrong
+* by up to 0.1 mV.
+.option reltol=1e-5
+
 .csparam vhigh={0.9 * vdd}
 .csparam vlow={0.1 * vdd}
 .save v(out) v(outb)
 
 .control
-* the two ends first, to prove the offset lies inside them, then the bisection
-* the range is made uneven so that no trial lands on exactly 0 mV, where a mismatch-free SA
-* balances for good; near the offset the SA regenerates slowly (about 1.3 ns a decade at ss cold),
-* hence the late strobe
+* ends of the range, then bisection
+* The range is uneven so that no trial lands on exactly 0 mV, where a mismatch-free SA stays
+* balanced. Near its offset the SA regenerates slowly (about 1.3 ns a decade of input at ss cold),
+* so the outputs are read 8 ns after SAE.
 set lower = -50
 set upper = 51
 set trial = 0
@@ -93,9 +98,9 @@ while $trial lt 14
   end
   alterparam dv = $dv
   reset
-  tran 5p 10n 0 20p
+  tran 5p 10n 0 50p
 
-  * outputs precharged before SAE, exactly one low and one high 8 ns after it
+  * outputs high before SAE, then exactly one of them low
   meas tran out_reset find v(out) at=1.95n > /dev/null
   meas tran outb_reset find v(outb) at=1.95n > /dev/null
   meas tran out_end find v(out) at=9.9n > /dev/null
@@ -104,9 +109,9 @@ while $trial lt 14
   let read_one = reset_ok and out_end gt vhigh and outb_end lt vlow
   let read_zero = reset_ok and outb_end gt vhigh and out_end lt vlow
   if read_one or read_zero
-    echo "trial $trial: dv $dv mV, read one $&read_one"
+    echo "trial $trial: dv $dv mV, reads $&read_one"
   else
-    echo "Error: offset: the sense amplifier did not resolve at dv $dv mV (out $&out_end V, outb $&outb_end V)"
+    echo "Error: offset: no single output fell at dv $dv mV (out $&out_end V, outb $&outb_end V)"
     quit 1
   end
 

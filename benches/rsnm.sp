@@ -16,7 +16,7 @@ XPUR qb q_in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.0588 as=0.0588 p
 XPDR qb q_in 0 0 sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.0896 as=0.0896 pd=0.92 ps=0.92
 XPGR line line qb 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.0588 pd=0.70 ps=0.70
 
-* 45-degree rotation: u = (q - qb)/sqrt(2) is swept, and each half is solved on the line of constant u
+* 45-degree rotation: the sweep sets q - qb as a fraction of vdd, and each half is solved on that line
 Vsweep sweep 0 0
 Bright q_in 0 V = v(sweep) * {vdd} + v(qb)
 Bleft qb_in 0 V = v(q) - v(sweep) * {vdd}

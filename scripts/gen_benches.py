@@ -145,14 +145,15 @@ def read_checks(schedule):
     return lines
 
 
-def deck(title, schedule, initial, checks, ramp=None, params=()):
+def deck(title, schedule, initial, checks, ramp=None, params=(), saved=()):
     """Every run starts from its .ic nodes and 0 V elsewhere (uic): the macro's operating point takes
     longer to solve than the run, and a failed one leaves latches metastable."""
     lines = [title, HEADER, ".include benches/harness.spice", ""]
     lines += [f".param {name}={value}" for name, value in params]
     lines += supplies(ramp) + schedule.sources() + [""] + initial + [""]
     lines.append(f".tran 2n {schedule.stop:.6g} uic")
-    lines += [".control", f"save {SAVED}", "run", "meas tran rail find v(vbench) at=1n", "let half = rail / 2"]
+    lines += [".control", f"save {SAVED}"] + [f"save {' '.join(saved[i:i + 16])}" for i in range(0, len(saved), 16)]
+    lines += ["run", "meas tran rail find v(vbench) at=1n", "let half = rail / 2"]
     lines += checks + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -354,9 +355,11 @@ def sleep():
               "let i_drift_pct = 100 * abs(i_late - i_early) / abs(i_late)",
               "let i_driver_ua = -i_drivers * 1e6"]
     checks += read_checks(schedule)
+    stored = []
     for word in range(WORDS):
         for bit in range(BITS):
             q, _ = cell_nodes(word, bit)
+            stored.append(f"v({q})")
             name = f"s{word}_{bit}"
             checks.append(f"meas tran {name} find v({q}) at={final:.6g}")
             want = (checkerboard(word) >> bit) & 1
@@ -364,7 +367,7 @@ def sleep():
     checks.append("print i_sleep_ua i_drift_pct i_driver_ua vvdd_sleep errors")
     initial = [ASLEEP] + array_state(checkerboard)
     return deck("vantram sleep: settled sleep current with the pins held high, then wake and read all words",
-                schedule, initial, checks)
+                schedule, initial, checks, saved=stored)
 
 
 BENCHES = {"march": march, "power": power, "sleep_entry": sleep_entry, "address": address, "powerup": powerup,

@@ -8,7 +8,7 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 1
 vbench bench 0 {vdd}
 vcontrol vddc 0 {vdd}
-vramp ramp 0 pwl(0 {0.6*vdd} 200n {0.6*vdd} 1200n {vdd})
+vramp ramp 0 pwl(0 {0.7*vdd} 200n {0.7*vdd} 800n {vdd})
 
 * current sense for the sleep figure
 vsense_header vdd vdd_header 0
