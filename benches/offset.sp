@@ -35,16 +35,17 @@ Xwsel2_buf wsel_src 0 0 bench bench wsel2 sky130_fd_sc_hd__buf_2
 Xwsel3_buf wsel_src 0 0 bench bench wsel3 sky130_fd_sc_hd__buf_2
 Xsae_buf sae_src 0 0 bench bench sae sky130_fd_sc_hd__buf_2
 
-* column 0 read
-* Both lines droop once the precharge is off. The 1 kohm lets the SA kickback move the lines as it
-* would a floating bitline, at the cost of reading a little pessimistic against one.
+* column 0 read, both lines drooping once the precharge is off
+* The SA kicks the data lines down by about 0.4 V at SAE (tt) and the offset depends on how the
+* lines recover, so the 1 kohm source impedance is part of the figure.
 Vbl bl_src 0 pwl(0 {vdd} 1.1n {vdd} 1.7n {vdd - droop + dv / 2000})
 Vblb blb_src 0 pwl(0 {vdd} 1.1n {vdd} 1.7n {vdd - droop - dv / 2000})
 Rbl bl_src bl0 1k
 Rblb blb_src blb0 1k
 
 xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 0 0 rbl
-+ rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3 pre_b dl dlb sae out outb det vvdd vdd 0 vt_slice
++ rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3 pre_b dl dlb sae out outb det
++ vvdd vdd 0 vt_slice
 
 * wire loads
 Cbl0 bl0 0 5f
@@ -70,7 +71,7 @@ Xdetload det 0 0 vdd vvdd detload sky130_fd_sc_hd__inv_1
 .ic v(xslice.xc10.q)={vdd} v(xslice.xc10.qb)=0 v(xslice.xc11.q)={vdd} v(xslice.xc11.qb)=0
 
 * The decision near the offset hangs on the kickback at SAE, which the default reltol gets wrong
-* by up to 0.1 mV.
+* by up to 1 mV.
 .option reltol=1e-5
 
 .csparam vhigh={0.9 * vdd}

@@ -1,20 +1,14 @@
 * vt_pgood: rail and replica-bitline detectors
 .subckt vt_pgood HDR_OFF LAST VVDD RBL VGOOD RGOOD VDD VSS
 
-* enable once the header is fully on
-XLASTBP lastb LAST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XLASTBN lastb LAST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XACTIVEPA activemid HDR_OFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.0882 as=0.2436 pd=1.05 ps=2.26
-XACTIVEPB active lastb activemid VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.0882 pd=2.26 ps=1.05
-XACTIVENA active HDR_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XACTIVENB active lastb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIDLEP idle active VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XIDLEN idle active VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* evaluation starts once the header is fully on
+XENABLEP enable HDR_OFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XENABLEN enable HDR_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* rail comparator, reference 1.38x as long as the sense side so the currents tie near 0.9 VDD
+* rail comparator, reference 1.25x as long as the sense side so the currents tie near 0.9 VDD
 XRAILTAIL railtail raileval VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRAILSENSE railsenseside VVDD railtail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRAILREF railrefside VDD railtail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.76 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRAILREF railrefside VDD railtail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * latch, cross-coupled
 XRAILLATCHNS railgood_b railbad_b railsenseside VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRAILLATCHNR railbad_b railgood_b railrefside VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -36,22 +30,34 @@ XRAILDELAY2P raildelay2 raildelay1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad
 XRAILDELAY2N raildelay2 raildelay1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRAILDELAY3P raildelay3 raildelay2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRAILDELAY3N raildelay3 raildelay2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRAILDELAY4P railretry raildelay3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRAILDELAY4N railretry raildelay3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRAILEVALPA railevalmid idle VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.25 ad=0.315 as=0.87 pd=3.21 ps=6.58
-XRAILEVALPB raileval railretry railevalmid VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.25 ad=0.87 as=0.315 pd=6.58 ps=3.21
-XRAILEVALNA raileval idle VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XRAILEVALNB raileval railretry VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* output
-XRAILOUTPA railoutmid railgood_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.1764 as=0.4872 pd=1.89 ps=3.94
-XRAILOUTPB VGOOD lastb railoutmid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.1764 pd=3.94 ps=1.89
-XRAILOUTNA VGOOD railgood_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XRAILOUTNB VGOOD lastb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRAILDELAY4P raildelay4 raildelay3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRAILDELAY4N raildelay4 raildelay3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRAILDELAY5P railretry_b raildelay4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRAILDELAY5N railretry_b raildelay4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRAILEVALBP1 raileval_b LAST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRAILEVALBP2 raileval_b enable VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRAILEVALBP3 raileval_b railretry_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRAILEVALBN1 raileval_b LAST railevalb1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.0882 pd=2.26 ps=1.05
+XRAILEVALBN2 railevalb1 enable railevalb2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.0882 as=0.0882 pd=1.05 ps=1.05
+XRAILEVALBN3 railevalb2 railretry_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.0882 as=0.2436 pd=1.05 ps=2.26
+* pull-up is off in sleep, so it is long for leakage
+XRAILEVALP raileval raileval_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XRAILEVALN raileval raileval_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* output, the good side loaded like the bad side
+XRAILGOODP railgood railgood_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRAILGOODN railgood railgood_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRAILOUTBP1 railout_b railgood VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRAILOUTBP2 railout_b LAST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRAILOUTBN1 railout_b railgood railoutb1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.0882 pd=2.26 ps=1.05
+XRAILOUTBN2 railoutb1 LAST VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.0882 as=0.2436 pd=1.05 ps=2.26
+* pull-up is off in sleep, so it is long for leakage
+XRAILOUTP VGOOD railout_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XRAILOUTN VGOOD railout_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* bit comparator, reference 1.65x as long as the sense side so the currents tie near 0.8 VDD
+* bit comparator, reference 1.5x as long as the sense side so the currents tie near 0.8 VDD
 XBITTAIL bittail biteval VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBITSENSE bitsenseside RBL bittail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBITREF bitrefside VDD bittail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBITREF bitrefside VDD bittail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * latch, cross-coupled
 XBITLATCHNS bitgood_b bitbad_b bitsenseside VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XBITLATCHNR bitbad_b bitgood_b bitrefside VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -73,15 +79,27 @@ XBITDELAY2P bitdelay2 bitdelay1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.
 XBITDELAY2N bitdelay2 bitdelay1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBITDELAY3P bitdelay3 bitdelay2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBITDELAY3N bitdelay3 bitdelay2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBITDELAY4P bitretry bitdelay3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBITDELAY4N bitretry bitdelay3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBITEVALPA bitevalmid idle VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.25 ad=0.315 as=0.87 pd=3.21 ps=6.58
-XBITEVALPB biteval bitretry bitevalmid VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.25 ad=0.87 as=0.315 pd=6.58 ps=3.21
-XBITEVALNA biteval idle VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XBITEVALNB biteval bitretry VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* output
-XBITOUTPA bitoutmid bitgood_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.1764 as=0.4872 pd=1.89 ps=3.94
-XBITOUTPB RGOOD lastb bitoutmid VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.1764 pd=3.94 ps=1.89
-XBITOUTNA RGOOD bitgood_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XBITOUTNB RGOOD lastb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XBITDELAY4P bitdelay4 bitdelay3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBITDELAY4N bitdelay4 bitdelay3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBITDELAY5P bitretry_b bitdelay4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBITDELAY5N bitretry_b bitdelay4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBITEVALBP1 biteval_b LAST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBITEVALBP2 biteval_b enable VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBITEVALBP3 biteval_b bitretry_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBITEVALBN1 biteval_b LAST bitevalb1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.0882 pd=2.26 ps=1.05
+XBITEVALBN2 bitevalb1 enable bitevalb2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.0882 as=0.0882 pd=1.05 ps=1.05
+XBITEVALBN3 bitevalb2 bitretry_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.0882 as=0.2436 pd=1.05 ps=2.26
+* pull-up is off in sleep, so it is long for leakage
+XBITEVALP biteval biteval_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.25 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XBITEVALN biteval biteval_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* output, the good side loaded like the bad side
+XBITGOODP bitgood bitgood_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBITGOODN bitgood bitgood_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBITOUTBP1 bitout_b bitgood VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBITOUTBP2 bitout_b LAST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBITOUTBN1 bitout_b bitgood bitoutb1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.0882 pd=2.26 ps=1.05
+XBITOUTBN2 bitoutb1 LAST VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.0882 as=0.2436 pd=1.05 ps=2.26
+* pull-up is off in sleep, so it is long for leakage
+XBITOUTP RGOOD bitout_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XBITOUTN RGOOD bitout_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends vt_pgood

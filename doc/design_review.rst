@@ -120,8 +120,8 @@ Findings of the first review
      - moderate
      - Pins and always-on signals reach gated logic only at gates; IDLE
        enters through an isolation cell.
-     - sleep bench holds A, D and WE high and prints the input drivers'
-       current (row ``sleep_driver_current``)
+     - sleep bench holds A, D and WE high and sums the current into those
+       pins (row ``sleep_pin_current``)
    * - 14
      - The pfet's mismatch was overstated in the kit notes.
      - moderate

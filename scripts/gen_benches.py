@@ -16,6 +16,7 @@ INPUTS = [f"a{i}" for i in range(6)] + [f"d{i}" for i in range(BITS)] + ["we", "
 STROBE = 15e-9
 SAVED = "v(q0) v(q1) v(q2) v(q3) v(xdut.lat) v(clk) v(ready) v(sleep) v(xdut.vvdd) v(vsup) v(vbench) i(vsupply) i(vcontrol) i(vbench)"
 HEADER = "* written by scripts/gen_benches.py; do not edit"
+PINS = [f"a{i}" for i in range(6)] + [f"d{i}" for i in range(4)] + ["we"]
 
 
 def checkerboard(word):
@@ -322,7 +323,7 @@ def wake():
     return "\n".join(lines) + "\n"
 
 
-SLEEP_SETTLE = 200e-9
+SLEEP_SETTLE = 800e-9
 
 
 def sleep():
@@ -333,7 +334,7 @@ def sleep():
     higher than the settled one; the drift between the windows shows that it is
     no longer changing.
 
-    A, D and WE are held high in sleep, so the input drivers' current shows
+    A, D and WE are held high in sleep, so the current into those pins shows
     any path from a pin into the gated rail.
     """
     schedule = Schedule()
@@ -349,11 +350,11 @@ def sleep():
     final = schedule.stop - 1e-9
     checks = [f"meas tran i_early avg i(vsupply) from={SLEEP_SETTLE / 4:.6g} to={SLEEP_SETTLE / 2:.6g}",
               f"meas tran i_late avg i(vsupply) from={SLEEP_SETTLE * 3 / 4:.6g} to={SLEEP_SETTLE:.6g}",
-              f"meas tran i_drivers avg i(vbench) from={SLEEP_SETTLE * 3 / 4:.6g} to={SLEEP_SETTLE:.6g}",
+              *[f"meas tran i_{pin} avg i(vpin_{pin}) from={SLEEP_SETTLE * 3 / 4:.6g} to={SLEEP_SETTLE:.6g}" for pin in PINS],
               f"meas tran vvdd_sleep find v(xdut.vvdd) at={SLEEP_SETTLE:.6g}",
               "let i_sleep_ua = -i_late * 1e6",
               "let i_drift_pct = 100 * abs(i_late - i_early) / abs(i_late)",
-              "let i_driver_ua = -i_drivers * 1e6"]
+              "let i_pins_ua = (" + " + ".join(f"abs(i_{pin})" for pin in PINS) + ") * 1e6"]
     checks += read_checks(schedule)
     stored = []
     for word in range(WORDS):
@@ -364,10 +365,10 @@ def sleep():
             checks.append(f"meas tran {name} find v({q}) at={final:.6g}")
             want = (checkerboard(word) >> bit) & 1
             checks.append(f"let errors = errors + ({name} {'lt' if want else 'gt'} half)")
-    checks.append("print i_sleep_ua i_drift_pct i_driver_ua vvdd_sleep errors")
+    checks.append("print i_sleep_ua i_drift_pct i_pins_ua vvdd_sleep errors")
     initial = [ASLEEP] + array_state(checkerboard)
     return deck("vantram sleep: settled sleep current with the pins held high, then wake and read all words",
-                schedule, initial, checks, saved=stored)
+                schedule, initial, checks, saved=stored + [f"i(vpin_{pin})" for pin in PINS])
 
 
 BENCHES = {"march": march, "power": power, "sleep_entry": sleep_entry, "address": address, "powerup": powerup,
