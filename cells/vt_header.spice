@@ -15,7 +15,7 @@ XSTAGE1_2 VVDD gate1 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.2 ad=1.45 as=1.45 
 
 * delay to stage 2
 XDELAY1P delay1 gate1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDELAY1N delay1 gate1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDELAY1N delay1 gate1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XGATE2P gate2 delay1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGATE2N gate2 delay1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -29,7 +29,7 @@ XSTAGE2_6 VVDD gate2 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.2 ad=1.45 as=1.45 
 
 * delay to stage 3
 XDELAY2P delay2 gate2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDELAY2N delay2 gate2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDELAY2N delay2 gate2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDELAY3P delay3 delay2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDELAY3N delay3 delay2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDELAY4P delay4 delay3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.52 ps=2.52

@@ -5,10 +5,10 @@
 XENABLEP enable HDR_OFF VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XENABLEN enable HDR_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* rail comparator, reference 1.25x as long as the sense side so the currents tie near 0.9 VDD
+* rail comparator, reference 1.2x as long as the sense side so the currents tie near 0.9 VDD
 XRAILTAIL railtail raileval VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRAILSENSE railsenseside VVDD railtail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRAILREF railrefside VDD railtail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRAILREF railrefside VDD railtail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * latch, cross-coupled
 XRAILLATCHNS railgood_b railbad_b railsenseside VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRAILLATCHNR railbad_b railgood_b railrefside VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -54,10 +54,10 @@ XRAILOUTBN2 railoutb1 LAST VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.08
 XRAILOUTP VGOOD railout_b VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.25 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XRAILOUTN VGOOD railout_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* bit comparator, reference 1.5x as long as the sense side so the currents tie near 0.8 VDD
+* bit comparator, reference 1.45x as long as the sense side so the currents tie near 0.8 VDD
 XBITTAIL bittail biteval VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XBITSENSE bitsenseside RBL bittail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBITREF bitrefside VDD bittail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBITREF bitrefside VDD bittail VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.9 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * latch, cross-coupled
 XBITLATCHNS bitgood_b bitbad_b bitsenseside VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XBITLATCHNR bitbad_b bitgood_b bitrefside VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

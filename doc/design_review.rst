@@ -127,3 +127,56 @@ Findings of the first review
      - moderate
      - Notes corrected.
      - none needed; ``tests/test_weak_cell.py`` checks the pfet sigma
+
+Cases from a second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - CLK falls with READY high, so the enable flop is set, and SLEEP rises
+       0.3 ns before the next rising edge. If sleep entry needed only the busy
+       record, CLAMP, ISO and HDR_OFF would rise as GCLK starts a write.
+     - serious
+     - Entry waits until both the enable flop and the busy record are clear,
+       so that access is performed and completes. CLK must fall once after
+       SLEEP rises before the clock may stop (datasheet, Pins).
+     - sleep-entry sweep on transistors (row ``sleep_entry_errors``);
+       Icarus sweep of SLEEP across CLK (pending ``ctrl_bench``)
+   * - R2
+     - The enable flop left set through a sleep with a stopped clock gives a
+       false READY and an access without a CLK edge at wake; so does a
+       power-up with the flop at 1.
+     - serious
+     - The awake latch clears when sleep entry raises ISO and whenever VGOOD
+       is low, and the enable flop and the busy record are held clear
+       asynchronously while it is clear.
+     - power-up bench with SLEEP low (row ``powerup_errors``); stopped-clock
+       and power-up cases with the flop at 1 in Icarus (pending
+       ``ctrl_bench``)
+   * - R3
+     - In a physical checkerboard the data depends only on A2 and A0, so a
+       decoder that aliases words (A5 tied low, say) passes the march.
+     - serious
+     - A bench of the project's own writes each row's number into one word of
+       that row and four distinct values into the four columns of one row,
+       then reads them back.
+     - address bench (row ``address_errors``)
+   * - R4
+     - Sleep current taken before VVDD and the bitlines have moved hides the
+       header's leakage and the cells' leakage into discharged bitlines.
+     - moderate
+     - The sleep bench starts VVDD, the bitlines and the data lines at 0 V,
+       which puts the whole supply across the header and the pass gates, so
+       the current can only fall towards its settled value; it is taken in
+       the last quarter of an 800 ns window and compared with the second
+       quarter, and the retention check wakes from that state.
+     - sleep bench (rows ``sleep_current``, ``sleep_settled``,
+       ``sleep_retention``)
