@@ -1,5 +1,7 @@
 HD_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CONFIG := signoff/vantram.toml
+# each macro run of ngspice holds about 2.5 GB, so the runs at once are bounded by memory as well as cores
+JOBS := $(shell python3 -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int((gb - 2) // 2.6))))")
 
 .PHONY: all ctrl macro benches march test clean
 
@@ -28,7 +30,7 @@ march: ctrl macro benches
 	signoff sim $(CONFIG) march --corner tt_025C_1v80
 
 test: ctrl macro benches
-	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config; done
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run -j $(JOBS) $$config; done
 	@echo "signoff/pending:"; cat signoff/pending
 	python3 -m pytest -q tests
 

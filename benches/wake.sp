@@ -94,7 +94,7 @@ let gclk_min = 1
 let vvdd_min = 2
 let tries = 0
 let phase = 0
-while tries < 3
+while tries < 4
   alterparam phase = $&phase
   reset
   run
@@ -121,7 +121,11 @@ while tries < 3
   let falling = 1e-08 + 2e-08 * ceil((4.1e-08 + delay - 1e-08) / 2e-08)
   if tries = 0
     let phase = falling + 0.8e-9 - delay - 4.1e-08
-  else
+  end
+  if tries = 1
+    let phase = falling + 2.5e-9 - delay - 4.1e-08
+  end
+  if tries = 2
     let phase = falling - 0.05e-9 - delay - 4.1e-08
   end
   let tries = tries + 1

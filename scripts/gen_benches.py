@@ -266,9 +266,10 @@ def wake():
     """SLEEP falls with VVDD collapsed; reads of a word holding 1111 at every edge; three clock phases.
 
     The first run finds when the awake latch sets after SLEEP falls. The next
-    two move SLEEP so that it sets 0.8 ns after a falling edge of the CLK
-    source (past the pin driver and the enable flop's hold, so the longest
-    wait) and 0.05 ns before one (the enable flop's closest call).
+    three move SLEEP so that it sets 0.8 ns and 2.5 ns after a falling edge of
+    the CLK source and 0.05 ns before one. The enable flop's reset recovery
+    window reaches past 0.8 ns at ss cold, so the longest wait needs the
+    second of these; the last is the flop's closest call.
     """
     lines = ["vantram wake: SLEEP falling to the first correct read, over clock phases", HEADER,
              ".include benches/harness.spice", "", ".param phase=0"]
@@ -283,7 +284,7 @@ def wake():
               f"save {SAVED} v(xdut.gclk) v(xdut.xctrl.awake)",
               "let t_wake = 0", "let gclk_min = 1", "let vvdd_min = 2", "let tries = 0",
               "let phase = 0",
-              "while tries < 3",
+              "while tries < 4",
               "  alterparam phase = $&phase",
               "  reset",
               "  run",
@@ -310,7 +311,11 @@ def wake():
               f"  let falling = {PERIOD / 2:.6g} + {PERIOD:.6g} * ceil(({WAKE_FALL:.6g} + delay - {PERIOD / 2:.6g}) / {PERIOD:.6g})",
               "  if tries = 0",
               "    let phase = falling + 0.8e-9 - delay - " + f"{WAKE_FALL:.6g}",
-              "  else",
+              "  end",
+              "  if tries = 1",
+              "    let phase = falling + 2.5e-9 - delay - " + f"{WAKE_FALL:.6g}",
+              "  end",
+              "  if tries = 2",
               "    let phase = falling - 0.05e-9 - delay - " + f"{WAKE_FALL:.6g}",
               "  end",
               "  let tries = tries + 1",
@@ -323,7 +328,7 @@ def wake():
     return "\n".join(lines) + "\n"
 
 
-SLEEP_SETTLE = 800e-9
+SLEEP_SETTLE = 4e-6
 
 
 def sleep():

@@ -5,16 +5,16 @@ Input register and output latch with their drivers and loads
 
 .param t_drise=10n t_dfall=20n
 
-* supplies; VVDD is the periphery rail behind the header, collapsed at the end
+* supplies, VVDD standing in for the header and collapsed to 0 and then to mid-supply at the end
 vsupply supply 0 {vdd}
 rsupply supply vdd 1
-vgated gated 0 pwl(0 {vdd} 75n {vdd} 80n 0 100n 0 102n {vdd/2})
+vgated gated 0 pwl(0 {vdd} 75n {vdd} 80n 0 200n 0 202n {vdd/2})
 rgated gated vvdd 1
 vbench bench 0 {vdd}
 vsense_dout vdd vdd_dout 0
 vsense_dff vdd vdd_dff 0
 
-* register stimulus: CK edges at 5, 15, 25 and 35 ns, then held low as the controller does in sleep
+* register stimulus with CK edges at 5, 15, 25 and 35 ns, then held low as in sleep
 vck_in ck_in 0 pwl(0 0 5n 0 5.1n {vdd} 10n {vdd} 10.1n 0 15n 0 15.1n {vdd} 20n {vdd} 20.1n 0
 + 25n 0 25.1n {vdd} 30n {vdd} 30.1n 0 35n 0 35.1n {vdd} 40n {vdd} 40.1n 0)
 vd_in d_in 0 pwl(0 0 {t_drise} 0 {t_drise+0.1n} {vdd} {t_dfall} {vdd} {t_dfall+0.1n} 0 30n 0 30.1n {vdd})
@@ -28,7 +28,7 @@ xdff d ck q vvdd vdd_dff 0 vt_dff
 xpredec a1 q p0 p1 p2 p3 vvdd vdd 0 vt_predec
 cq q 0 4f
 
-* output latch stimulus: the sense outputs rest high and one falls per read
+* output latch stimulus, the sense outputs resting high and one falling per read
 vprst_in prst_in 0 pwl(0 {vdd} 8n {vdd} 8.1n 0 50n 0 50.1n {vdd} 52n {vdd} 52.1n 0)
 viso_in iso_in 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 66n 0 66.1n {vdd})
 vlat_in lat_in 0 pwl(0 0 12.5n 0 12.6n {vdd} 13n {vdd} 13.1n 0
@@ -50,8 +50,8 @@ xqload qout 0 0 vdd vdd qload_y sky130_fd_sc_hd__inv_2
 cqout qout 0 10f
 
 .control
-save v(ck) v(d) v(q) v(lat) v(prst) v(iso) v(qout) v(vvdd) v(supply) i(vsense_dout) i(vsense_d)
-tran 5p 120n 0 20p
+save v(ck_in) v(d_in) v(ck) v(d) v(q) v(lat) v(prst) v(iso) v(qout) v(vvdd) v(supply) i(vsense_dout) i(vsense_d)
+tran 5p 300n 0 20p
 let vdd_v = v(supply)[0]
 let half = vdd_v / 2
 
@@ -71,15 +71,18 @@ meas tran q_idle_min2 min v(qout) from=40n to=49n
 meas tran q_clear find v(qout) at=55n
 meas tran q_load1c find v(qout) at=63n
 meas tran q_iso find v(qout) at=70n
-meas tran q_iso_collapsed max v(qout) from=80n to=120n
-meas tran i_iso_collapsed avg i(vsense_dout) from=90n to=99n
-meas tran i_iso_mid avg i(vsense_dout) from=110n to=120n
-meas tran i_dpin avg i(vsense_d) from=90n to=99n
+meas tran q_iso_collapsed max v(qout) from=80n to=300n
+meas tran i_iso_collapsed avg i(vsense_dout) from=190n to=199n
+meas tran i_iso_mid avg i(vsense_dout) from=290n to=300n
+meas tran i_dpin avg i(vsense_d) from=190n to=199n
 let tcq_ns = 1e9 * max(tcq_rise, tcq_fall)
 let lat_q_ns = 1e9 * max(lat_q_rise, lat_q_fall)
-let hi = 0.9 * vdd_v
-let lo = 0.1 * vdd_v
-let dout_errors = (q_after_prst > lo) + (q_load1 < hi) + (q_idle_min < hi) + (q_load0 > lo) + (q_load1b < hi) + (q_idle_min2 < hi) + (q_clear > lo) + (q_load1c < hi) + (q_iso > lo) + (q_iso_collapsed > lo)
+let vhigh = 0.9 * vdd_v
+let vlow = 0.1 * vdd_v
+let dout_errors = 0
+let dout_errors = dout_errors + (q_after_prst gt vlow) + (q_load1 lt vhigh) + (q_idle_min lt vhigh)
+let dout_errors = dout_errors + (q_load0 gt vlow) + (q_load1b lt vhigh) + (q_idle_min2 lt vhigh)
+let dout_errors = dout_errors + (q_clear gt vlow) + (q_load1c lt vhigh) + (q_iso gt vlow) + (q_iso_collapsed gt vlow)
 let i_iso_collapsed_na = 1e9 * abs(i_iso_collapsed)
 let i_iso_mid_na = 1e9 * abs(i_iso_mid)
 let i_dpin_na = 1e9 * abs(i_dpin)
@@ -89,7 +92,7 @@ let tcq_fall_ns = 1e9 * tcq_fall
 let lat_q_rise_ns = 1e9 * lat_q_rise
 let lat_q_fall_ns = 1e9 * lat_q_fall
 
-* driver delays, to refer the bisection offsets to the register pins
+* driver delays, which refer the bisection offsets to the register pins
 meas tran ck_delay trig v(ck_in) val=$&half rise=2 targ v(ck) val=$&half rise=2
 meas tran d_rise_delay trig v(d_in) val=$&half rise=1 targ v(d) val=$&half rise=1
 meas tran d_fall_delay trig v(d_in) val=$&half fall=1 targ v(d) val=$&half fall=1
@@ -104,57 +107,65 @@ echo "q_iso_collapsed_mv = $&q_iso_collapsed_mv"
 echo "i_iso_collapsed_na = $&i_iso_collapsed_na"
 echo "i_iso_mid_na = $&i_iso_mid_na"
 echo "i_dpin_na = $&i_dpin_na"
+set ckd_text = $&ck_delay
+set drd_text = $&d_rise_delay
+set dfd_text = $&d_fall_delay
 setplot const
-let ckd = $&ck_delay
-let drd = $&d_rise_delay
-let dfd = $&d_fall_delay
+let ckd = $ckd_text
+let drd = $drd_text
+let dfd = $dfd_text
 
-* setup and hold by bisection on the D edge around the CK edges at 15 ns (capture 1) and 25 ns
-* (capture 0); a capture passes when Q holds the right value 1.5 ns after the edge; state lives in
-* the const plot because every tran starts a plot of its own
+* setup and hold by bisection on the D edge, kind 1 the setup of a 1 and kind 2 the setup of a 0
+* (CK edges at 15 and 25 ns), kind 3 the hold of a 1 and kind 4 the hold of a 0 (CK edge at 15 ns).
+* A capture passes when Q holds the right value 1.5 ns after the edge. The loop state lives in the
+* const plot because every tran starts a plot of its own
 let ck1 = 15.05e-9
 let ck2 = 25.05e-9
-foreach kind setup1 setup0 hold1 hold0
+foreach kind 1 2 3 4
   setplot const
   let pass = 1.5e-9
   let fail = -1.5e-9
   let n = 0
-  while n < 14
+  while n lt 11
     setplot const
     let offset = (pass + fail) / 2
-    if $kind eq 'setup1'
+    if $kind = 1
       let edge = ck1 - offset
       alterparam t_drise = $&edge
       alterparam t_dfall = 20e-9
     end
-    if $kind eq 'setup0'
+    if $kind = 2
       let edge = ck2 - offset
       alterparam t_drise = 10e-9
       alterparam t_dfall = $&edge
     end
-    if $kind eq 'hold1'
+    if $kind = 3
       let edge = ck1 + offset
       alterparam t_drise = 5.5e-9
       alterparam t_dfall = $&edge
     end
-    if $kind eq 'hold0'
+    if $kind = 4
       let edge = ck1 + offset
       alterparam t_drise = $&edge
       alterparam t_dfall = 20e-9
     end
     reset
-    tran 5p 28n 0 10p
-    if $kind eq 'setup0'
+    if $kind = 2
+      tran 5p 27n 0 10p
+    else
+      tran 5p 17n 0 10p
+    end
+    if $kind = 2
       meas tran qcheck find v(q) at=26.6n
     else
       meas tran qcheck find v(q) at=16.6n
     end
-    let okv = qcheck > v(supply)[0] / 2
-    if $kind eq 'setup0'
-      let okv = qcheck < v(supply)[0] / 2
+    let okv = qcheck gt (v(supply)[0] / 2)
+    if $kind = 2
+      let okv = qcheck lt (v(supply)[0] / 2)
     end
-    if $kind eq 'hold0'
-      let okv = qcheck < v(supply)[0] / 2
+    if $kind = 4
+      let okv = qcheck lt (v(supply)[0] / 2)
     end
     set okflag = $&okv
     destroy
@@ -167,16 +178,16 @@ foreach kind setup1 setup0 hold1 hold0
     let n = n + 1
   end
   setplot const
-  if $kind eq 'setup1'
+  if $kind = 1
     let setup1 = pass + ckd - drd
   end
-  if $kind eq 'setup0'
+  if $kind = 2
     let setup0 = pass + ckd - dfd
   end
-  if $kind eq 'hold1'
+  if $kind = 3
     let hold1 = pass + dfd - ckd
   end
-  if $kind eq 'hold0'
+  if $kind = 4
     let hold0 = pass + drd - ckd
   end
 end
