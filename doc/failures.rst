@@ -62,3 +62,54 @@ Planted fault caught nothing at first
   still loaded and the wake row passed. The guard now waits for a whole LAT
   pulse, and the wake bench then reads 55 ns at tt_025C_1v80 against the 40 ns
   limit.
+
+Rail comparator too slow
+  The first rail detector in vt_pgood was a long-channel current comparator,
+  and VGOOD came 30 to 60 ns after the header's last stage, because of the
+  transit time of 8 to 24 um channels and the small net current of a ratio
+  comparator at 10% overdrive. It was replaced by a self-timed latch comparator
+  on VDD that retries while its result is low.
+
+Width ratio did not move the comparator's threshold
+  A wider sense device also added drain capacitance, so the trip sat at 96 to
+  98% of VDD. The devices are now of equal width, with the reference device
+  longer (1.2 times for 90%, 1.45 times for 80%).
+
+Retried evaluations tripped low
+  The comparator's floating tail started each evaluation at a level that
+  depended on how long it had been precharged, so retries tripped 5 to 10%
+  lower than the first evaluation. The tail is now precharged to VDD and the
+  retry delay is longer.
+
+Comparator decisions depend on the time step
+  The latch comparators in vt_pgood decide in about 0.1 ns, and a 0.5 ns
+  maximum step moved their threshold by up to 8% of VDD in the block bench,
+  which now runs wake and bursts with a 20 ps step. The macro benches run with
+  a 2 ns maximum step and the simulator's own error control; their wake figures
+  carry this uncertainty in the VGOOD threshold, which is listed in the README.
+
+Header leakage at ff 85 C
+  A 0.15 um pfet leaks about 52 nA/um at ff_085C_1v98, so a header of a few
+  hundred microns would have taken the whole sleep budget. Every header finger
+  is 0.2 um long (0.13 nA/um) and every pull-up that is off in sleep is
+  0.25 um long.
+
+Wake phase missed the enable flop's recovery window
+  The wake bench first placed the awake latch 0.8 ns after a falling edge of
+  CLK to find the longest wait. At ss_m20C_1v62 the enable flop still took that
+  edge, because its reset recovery window reaches further, so the bench
+  reported 22.4 ns there, not the worst phase. The sweep now also places the
+  latch 2.5 ns after the edge.
+
+Macro runs killed for memory
+  In the first whole run of the checks, runs of the address, power-up,
+  sleep-entry and wake benches were killed by the kernel for lack of memory: each
+  macro run of ngspice holds about 2.5 GB, and eight of them ran beside other
+  simulations on a 24 GB machine. The Makefile now bounds the parallel runs by
+  memory as well as by cores, and nothing else runs beside the checks.
+
+Sleep current still falling at 800 ns
+  The sleep bench starts VVDD and the bitlines at 0 V. Over an 800 ns window
+  the current fell by 36% between the second and the last quarter, so it had
+  not settled, although 0.031 uA is far under the 2 uA limit and can only fall
+  further. The window is now 4 us.

@@ -38,7 +38,93 @@ doc/failures.rst.
 
 ## Results
 
-RESULTS
+Every figure below comes from one run of the CI on this machine (8 cores), at commit 505839f:
+`signoff run signoff/vantram.toml` over the five corners of the specification. Every figure is from
+the schematic with estimated wire loads. The read slice is not drawn yet, so no figure is from an
+extracted layout, and the Python model is not built yet, so none is from the model. The sense
+offset is untrimmed.
+
+| Row of the specification | Limit | Result | Worst corner | From | Status |
+|---|---|---|---|---|---|
+| function_tt: march, bits wrong or not read | 0 | 0 of 256 | tt_025C_1v80 | schematic | met |
+| function: march at every corner | 0 | 0 of 256 at each corner | all five | schematic | met |
+| tcq: clock to valid Q | 6 ns | 3.25 ns (row tcq_schematic) | ss_m20C_1v62 | schematic | pending: slice not drawn |
+| tcq_stretch | 4 ns | 3.25 ns | ss_m20C_1v62 | schematic | stretch, not measured extracted |
+| bl_diff: differential of the 4-sigma weak cell at SAE | 100 mV | 771 mV (row bl_diff_schematic) | fs_m20C_1v62 | schematic | pending: slice not drawn |
+| offset: sense offset sigma, 30 samples | 10 mV | 4.36 mV (row offset_schematic) | tt_025C_1v80 | schematic | pending: slice not drawn |
+| wake: SLEEP falling to the first correct read | 40 ns | 35.9 ns | sf_085C_1v62 | schematic | met |
+| sleep_current | 2 uA | 0.029 uA | ff_085C_1v98 | schematic | met |
+| sleep_retention | 0 | 0 bits | ff_085C_1v98 | schematic | met |
+| active_power | 400 uW | 207 uW | tt_025C_1v80 | schematic | met |
+| rsnm_stretch | 150 mV | 244 mV | sf_085C_1v62 | schematic | stretch, met |
+| model_agreement | 15% | none | | | pending: model not built |
+| logic_bench, logic_reset | 0 | none | | | pending: Icarus bench not built |
+| flow_violations, flow setup and hold slack | 0, 0 ns | none | | | pending: flow script not built |
+
+Rows of the project's own, from the same run:
+
+| Row | Bound | Result | Worst corner |
+|---|---|---|---|
+| opposite_read_errors (power bench, each read of the opposite data, another column) | 0 | 0 bits | every corner |
+| sleep_entry_errors (SLEEP 0.3, 1, 2, 2.7 and 3.5 ns after a write edge) | 0 | 0 bits | ss and fs cold |
+| address_errors (row numbers, and four values in one row) | 0 | 0 bits | tt and ss cold |
+| powerup_errors (supplies ramped with SLEEP low, then writes and reads) | 0 | 0 bits | every corner |
+| wake_gclk_pulse (shortest GCLK pulse after wake) | 9 ns | 10.01 ns | fs_m20C_1v62 |
+| wake_vvdd_min (VVDD during the first access after wake) | 90% | 97.3% | ff_085C_1v98 |
+| sleep_settled (drift of the sleep current over its 4 us window) | 5% | 2.8% | ff_085C_1v98 |
+| write_margin (static, fs cold) | 0 mV | 494 mV | fs_m20C_1v62 |
+| timer_read_errors (self-timer block bench) | 0 | 0 bits | every corner |
+| timer_dv_sae_row15 (nominal cell, row 15, stretch) | 180 mV | 425 mV | ss_m20C_1v62 |
+| bitcell_leakage | 3.7 nA | 0.074 nA | ff_085C_1v98 |
+
+In the same run the pins A, D and WE, held high in sleep, drew 7 pA together. The row that
+bounds that current (sleep_pin_current, at most 10 nA) failed there, because the sign-off tool
+took so small a figure for one printed without its unit prefix; the bench now tells the tool that
+the figure is printed as meant, and that change comes after this run. The weak cell's read current is 0.62 to
+0.78 of the nominal cell's (the linearised figure is printed beside it). The differential at SAE is
+large, 425 to 1255 mV, because the word line ends about 0.6 ns after the detector's trip; the
+replica delay and the untracked delay are printed by the self-timer bench.
+
+### Run time
+
+The march was measured early, before the rest was built on it: a short march of four writes, a
+sleep and four reads (23 cycles, 460 ns) at ss_m20C_1v62 took 2,116 time points and 358 s with
+ngspice's default sparse solver, which extrapolates to 37 minutes for the whole march of 142
+cycles. With KLU (`.option klu`, set for every run in signoff/vantram.toml) the same short march
+took the same 2,204 time points at tt_025C_1v80 in 190 s against 346 s, and every run now uses it.
+
+In the CI run above, on 8 cores, the whole of `make test` took 29.5 minutes of wall time and
+197 minutes of CPU. Each run of ngspice is single-threaded, and these are the wall times of each
+bench's runs, from scripts/run_times.py:
+
+| Bench | Runs | Longest run (min) | All runs (min) |
+|---|---|---|---|
+| march | 5 | 19.4 | 90.1 |
+| sleep | 1 | 16.0 | 16.0 |
+| sleep_entry | 10 | 2.4 | 21.9 |
+| power | 5 | 3.1 | 14.2 |
+| address | 2 | 6.4 | 12.1 |
+| wake | 5 | 2.5 | 11.7 |
+| powerup | 5 | 1.8 | 8.0 |
+| read | 5 | 1.1 | 5.1 |
+| timer | 5 | 0.7 | 3.0 |
+| offset | 30 | 0.1 | 2.8 |
+| wmargin, rsnm, bitcell | 11 | 0.8 | 0.8 |
+| planted fault no_first_load (wake bench, five corners) | 5 | | 2.8 (wall time of all five) |
+
+Each macro run of ngspice holds about 2.5 GB, so the Makefile bounds the parallel runs by memory
+as well as by cores. On a machine with 2 cores the same checks would take about 100 minutes.
+
+### Known limits of these figures
+
+- The macro benches run with a 2 ns maximum time step and ngspice's own error control. The latch
+  comparators of vt_pgood decide in about 0.1 ns, and in their block bench a coarse step moved
+  their threshold by up to 8% of VDD, so the wake figures carry that uncertainty in the VGOOD
+  threshold.
+- The rsnm bench opens the cell's loop with a copy of the bitcell's devices, which must be kept
+  in step with cells/vt_bitcell.spice.
+- The replica sense path (a whole vt_colmux, vt_wdrv and vt_sa on RBL) sits in the macro's top
+  level, not in vt_slice.
 
 ## Commands
 
