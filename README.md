@@ -38,8 +38,9 @@ doc/failures.rst.
 
 ## Results
 
-Every figure below comes from one run of the CI on this machine (8 cores), at commit 505839f:
-`signoff run signoff/vantram.toml` over the five corners of the specification. Every figure is from
+Every figure below comes from one run of the CI on this machine (8 cores), at commit 6febf63:
+`signoff run signoff/vantram.toml` over the five corners of the specification, which ended
+SIGNOFF OPEN with every miss on the pending list. Every figure is from
 the schematic with estimated wire loads. The read slice is not drawn yet, so no figure is from an
 extracted layout, and the Python model is not built yet, so none is from the model. The sense
 offset is untrimmed.
@@ -72,15 +73,15 @@ Rows of the project's own, from the same run:
 | wake_gclk_pulse (shortest GCLK pulse after wake) | 9 ns | 10.01 ns | fs_m20C_1v62 |
 | wake_vvdd_min (VVDD during the first access after wake) | 90% | 97.3% | ff_085C_1v98 |
 | sleep_settled (drift of the sleep current over its 4 us window) | 5% | 2.8% | ff_085C_1v98 |
+| sleep_pin_current (A, D and WE held high in sleep) | 10 nA | 7 pA | ff_085C_1v98 |
 | write_margin (static, fs cold) | 0 mV | 494 mV | fs_m20C_1v62 |
 | timer_read_errors (self-timer block bench) | 0 | 0 bits | every corner |
 | timer_dv_sae_row15 (nominal cell, row 15, stretch) | 180 mV | 425 mV | ss_m20C_1v62 |
 | bitcell_leakage | 3.7 nA | 0.074 nA | ff_085C_1v98 |
 
-In the same run the pins A, D and WE, held high in sleep, drew 7 pA together. The row that
-bounds that current (sleep_pin_current, at most 10 nA) failed there, because the sign-off tool
-took so small a figure for one printed without its unit prefix; the bench now tells the tool that
-the figure is printed as meant, and that change comes after this run. The weak cell's read current is 0.62 to
+In the same run the pins A, D and WE, held high in sleep, drew 7 pA together (row
+sleep_pin_current, at most 10 nA). So small a figure looks to the sign-off tool like one printed
+without its unit prefix, so the sleep bench tells the tool that it is printed as meant. The weak cell's read current is 0.62 to
 0.78 of the nominal cell's (the linearised figure is printed beside it). The differential at SAE is
 large, 425 to 1255 mV, because the word line ends about 0.6 ns after the detector's trip; the
 replica delay and the untracked delay are printed by the self-timer bench.
@@ -93,24 +94,24 @@ ngspice's default sparse solver, which extrapolates to 37 minutes for the whole 
 cycles. With KLU (`.option klu`, set for every run in signoff/vantram.toml) the same short march
 took the same 2,204 time points at tt_025C_1v80 in 190 s against 346 s, and every run now uses it.
 
-In the CI run above, on 8 cores, the whole of `make test` took 29.5 minutes of wall time and
+In the CI run above, on 8 cores, the whole of `make test` took 29.4 minutes of wall time and
 197 minutes of CPU. Each run of ngspice is single-threaded, and these are the wall times of each
 bench's runs, from scripts/run_times.py:
 
 | Bench | Runs | Longest run (min) | All runs (min) |
 |---|---|---|---|
-| march | 5 | 19.4 | 90.1 |
-| sleep | 1 | 16.0 | 16.0 |
-| sleep_entry | 10 | 2.4 | 21.9 |
-| power | 5 | 3.1 | 14.2 |
-| address | 2 | 6.4 | 12.1 |
-| wake | 5 | 2.5 | 11.7 |
-| powerup | 5 | 1.8 | 8.0 |
-| read | 5 | 1.1 | 5.1 |
+| march | 5 | 19.2 | 91.7 |
+| sleep | 1 | 14.8 | 14.8 |
+| sleep_entry | 10 | 2.1 | 20.2 |
+| power | 5 | 3.1 | 13.7 |
+| wake | 5 | 2.6 | 12.2 |
+| address | 2 | 5.9 | 11.5 |
+| powerup | 5 | 1.7 | 7.7 |
+| read | 5 | 1.5 | 6.8 |
+| offset | 30 | 0.2 | 3.2 |
 | timer | 5 | 0.7 | 3.0 |
-| offset | 30 | 0.1 | 2.8 |
 | wmargin, rsnm, bitcell | 11 | 0.8 | 0.8 |
-| planted fault no_first_load (wake bench, five corners) | 5 | | 2.8 (wall time of all five) |
+| planted fault no_first_load (wake bench, five corners) | 5 | | 3.0 (wall time of all five) |
 
 Each macro run of ngspice holds about 2.5 GB, so the Makefile bounds the parallel runs by memory
 as well as by cores. On a machine with 2 cores the same checks would take about 100 minutes.
