@@ -63,11 +63,16 @@ def value(log, name):
     return float(found[-1])
 
 
+def lone_cell(title, header, netlist):
+    """A deck's opening: one cell holding 0 with its word line and bitlines at the rail, up to .control."""
+    return [title, f".include {header}", f".include {netlist}",
+            "vdd vdd 0 {vdd}", "vbl bl 0 {vdd}", "vblb blb 0 {vdd}", "vwl wl 0 {vdd}",
+            "x1 bl blb wl vdd 0 vt_bitcell", ".nodeset v(x1.q)=0 v(x1.qb)={vdd}", ".control"]
+
+
 def gains(header, netlist, folder):
     """Read current of a lone cell holding 0, and dI/dVt of each reading device (A, A/V)."""
-    lines = ["weak cell gains", f".include {header}", f".include {netlist}",
-             "vdd vdd 0 {vdd}", "vbl bl 0 {vdd}", "vblb blb 0 {vdd}", "vwl wl 0 {vdd}",
-             "x1 bl blb wl vdd 0 vt_bitcell", ".nodeset v(x1.q)=0 v(x1.qb)={vdd}", ".control", "op",
+    lines = lone_cell("weak cell gains", header, netlist) + ["op",
              "let i_nominal = -i(vbl)", "print i_nominal"]
     for device in DEVICES:
         path = instance("x1", device)
@@ -81,9 +86,7 @@ def gains(header, netlist, folder):
 
 
 def weak_current(header, netlist, folder, shifts):
-    lines = ["weak cell current", f".include {header}", f".include {netlist}",
-             "vdd vdd 0 {vdd}", "vbl bl 0 {vdd}", "vblb blb 0 {vdd}", "vwl wl 0 {vdd}",
-             "x1 bl blb wl vdd 0 vt_bitcell", ".nodeset v(x1.q)=0 v(x1.qb)={vdd}", ".control"]
+    lines = lone_cell("weak cell current", header, netlist)
     for device, shift in zip(DEVICES, shifts):
         path = instance("x1", device)
         lines += [f"let moved = {path} + {shift:.6g}", f"alter {path} = $&moved"]

@@ -12,11 +12,11 @@ from pathlib import Path
 PERIOD = 20e-9
 EDGE = 100e-12
 WORDS, BITS = 64, 4
-INPUTS = [f"a{i}" for i in range(6)] + [f"d{i}" for i in range(BITS)] + ["we", "sleep"]
+PINS = [f"a{i}" for i in range(6)] + [f"d{i}" for i in range(BITS)] + ["we"]
+INPUTS = PINS + ["sleep"]
 STROBE = 15e-9
 SAVED = "v(q0) v(q1) v(q2) v(q3) v(xdut.lat) v(clk) v(ready) v(sleep) v(xdut.vvdd) v(vsup) v(vbench) i(vsupply) i(vcontrol) i(vbench)"
 HEADER = "* written by scripts/gen_benches.py; do not edit"
-PINS = [f"a{i}" for i in range(6)] + [f"d{i}" for i in range(4)] + ["we"]
 
 
 def checkerboard(word):
@@ -81,7 +81,7 @@ class Schedule:
     def hold_inputs(self, value):
         """All of A, D and WE to one level at the next falling edge; no access follows while asleep."""
         change = self.rising() - PERIOD / 2
-        for name in INPUTS[:-1]:
+        for name in PINS:
             self.set(name, change, value)
 
     def sleep(self, start, cycles):
