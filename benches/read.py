@@ -16,7 +16,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
 import gen_benches as benches  # noqa: E402
+import sense_cap  # noqa: E402
+import subckt  # noqa: E402
 import weak_cell  # noqa: E402
 
 WEAK = "xdut.xarray.xc15_3"
@@ -31,18 +34,22 @@ def instance(cell, device):
 
 def device_sizes(netlist_text, devices=DEVICES):
     """(w, l) in um of the named devices of vt_bitcell, read from the netlist that is simulated."""
-    body = re.search(r"(?ims)^\.subckt\s+vt_bitcell\b(.*?)^\.ends", netlist_text)
-    if not body:
-        raise ValueError("the netlist has no vt_bitcell")
-    sizes = {}
-    for line in body[1].split("\n"):
-        words = line.split()
-        if words and words[0].lower() in devices:
-            values = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
-            sizes[words[0].lower()] = (float(values["w"]), float(values["l"]))
-    if set(sizes) != set(devices):
-        raise ValueError(f"vt_bitcell lacks {sorted(set(devices) - set(sizes))}")
-    return [sizes[device] for device in devices]
+    found = subckt.devices(netlist_text, "vt_bitcell")
+    missing = sorted(set(devices) - set(found))
+    if missing:
+        raise ValueError(f"vt_bitcell lacks {missing}")
+    return [(float(found[device][2]["w"]), float(found[device][2]["l"])) for device in devices]
+
+
+def kit_cells():
+    """The hd cells' SPICE, under the kit that PDK_ROOT names."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set, so the kit's hd cells cannot be found")
+    path = Path(root, HD_CELLS)
+    if not path.is_file():
+        raise RuntimeError(f"no hd cells at {path}")
+    return path
 
 
 def run(deck, folder, name):
@@ -97,7 +104,7 @@ def weak_current(header, netlist, folder, shifts):
 READ_WORD, OTHER_WORD = 63, 62
 
 
-def read_deck(header, netlist, shifts):
+def read_deck(header, netlist, shifts, cells):
     """Reads of 1111, 0000 (the weak cell) and 1111 again, after power-up."""
     schedule = benches.Schedule()
     schedule.idle(3)
@@ -106,7 +113,7 @@ def read_deck(header, netlist, shifts):
     schedule.idle(1)
     pattern = {OTHER_WORD: 0b1111, READ_WORD: 0b0000}
     lines = ["vantram read", f".include {header}", f".include {netlist}",
-             f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/{HD_CELLS}", ".include benches/harness.spice"]
+             f".include {cells}", ".include benches/harness.spice"]
     lines += benches.supplies() + schedule.sources()
     lines += [benches.POWER_UP] + benches.array_state(lambda word: pattern.get(word, 0b0101))
     lines.append(f".tran 0.5n {schedule.stop:.6g} uic")
@@ -155,6 +162,7 @@ def main(argv=None):
     if not (args.header and args.netlist and args.dir):
         parser.error("needs the header, the netlist and a folder (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)")
     header, netlist = Path(args.header).resolve(), Path(args.netlist).resolve()
+    cells = kit_cells()
 
     nominal, slopes = gains(header, netlist, args.dir)
     sigmas = [weak_cell.mismatch_sigma("nfet", w, l) for w, l in device_sizes(netlist.read_text())]
@@ -169,7 +177,14 @@ def main(argv=None):
     print(f"weak_ratio = {weak / nominal:.4f}")
     print(f"weak_ratio_linear = {1 - args.sigma * sigma_current / nominal:.4f}")
 
-    log = run(read_deck(header, netlist, shifts), args.dir, "read")
+    netlist_text = netlist.read_text()
+    print(f"slice_wire_caps = {sense_cap.slice_wire_caps(netlist_text)}")
+    macro = (ROOT / "macro" / "vantram.spice").read_text()
+    capacitances = sense_cap.figures(run(sense_cap.deck(header, netlist, macro), args.dir, "sense_cap"))
+    for name, figure in capacitances.items():
+        print(f"{name} = {figure:.3f}")
+
+    log = run(read_deck(header, netlist, shifts, cells), args.dir, "read")
     for name in ("tcq_ns", "dv_weak_mv", "dv_weak_dl_mv", "dv_weak_trip_mv", "stage_gclk_ns", "stage_wl_ns",
                  "stage_trip_ns", "stage_sae_ns", "stage_sa_ns", "stage_q_ns"):
         print(f"{name} = {value(log, name):.4f}")
