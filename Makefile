@@ -3,7 +3,7 @@ CONFIG := signoff/vantram.toml
 # each macro run of ngspice holds about 2.5 GB, so the runs at once are bounded by memory as well as cores
 JOBS := $(shell python3 -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int((gb - 2) // 2.6))))")
 
-.PHONY: all ctrl macro benches march test clean
+.PHONY: all ctrl macro benches march layout test clean
 
 all: march
 
@@ -29,8 +29,28 @@ benches/march.sp: scripts/gen_benches.py
 march: ctrl macro benches
 	signoff sim $(CONFIG) march --corner tt_025C_1v80
 
-test: ctrl macro benches
-	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run -j $(JOBS) $$config; done
+layout: build/layout/vt_slice.gds
+
+build/layout/vt_slice.gds: $(wildcard layout/*.tcl)
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/vt_slice.tcl < /dev/null > build/layout/magic.log 2>&1 || (tail -20 build/layout/magic.log; exit 1)
+	test -f $@
+
+# configurations run side by side; the small ones take one job slot each and the macro the rest
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MACRO_JOBS := $(shell echo $$(( $(JOBS) > $(words $(CONFIGS)) ? $(JOBS) - $(words $(CONFIGS)) + 1 : 1 )))
+
+test: ctrl macro benches layout
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); jobs=1; \
+	  if [ $$name = vantram ]; then jobs=$(MACRO_JOBS); fi; \
+	  signoff run -j $$jobs $$config > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 	@echo "signoff/pending:"; cat signoff/pending
 	python3 -m pytest -q tests
 

@@ -1,0 +1,565 @@
+namespace eval vt_sense {
+    # sizes from cells/vt_sa.spice and cells/vt_detector.spice, with the finger split
+    variable pair_w 6.0
+    variable pair_l 0.5
+    variable pair_fingers 4
+    variable tail_w 3.0
+    variable tail_l 0.15
+    variable tail_fingers 2
+    variable latch_n_w 10.0
+    variable latch_n_l 0.2
+    variable latch_n_fingers 4
+    variable latch_p_w 3.0
+    variable latch_p_l 0.25
+    variable latch_p_fingers 4
+    variable out_pre_w 1.26
+    variable side_pre_w 1.0
+    variable pre_l 0.15
+    variable rbl_pre_w 0.64
+    variable trip_n_w 1.5
+    variable trip_p_w 3.0
+    variable trip_l 0.15
+
+    variable scratch vt_sense_device
+}
+
+# painting in um
+
+proc vt_sense::um {value} {
+    return [format %.3fum $value]
+}
+
+proc vt_sense::rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+            [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc vt_sense::hbar {layer x1 x2 y height} {
+    set half [expr {$height / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vt_sense::vbar {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+proc vt_sense::square {layer x y width {height ""}} {
+    if {$height eq ""} {set height $width}
+    set half_w [expr {$width / 2.0}]
+    set half_h [expr {$height / 2.0}]
+    rect $layer [expr {$x - $half_w}] [expr {$y - $half_h}] [expr {$x + $half_w}] [expr {$y + $half_h}]
+}
+
+# contacts and vias
+
+proc vt_sense::mcon {x y} {
+    square m1 $x $y 0.34 0.26
+    square mcon $x $y 0.17
+}
+
+# via1 onto a gate contact, which has no room for m1 along y
+proc vt_sense::pad_via {x y} {
+    via1 $x $y h h
+}
+
+# each metal takes its 0.085 end enclosure along x (h) or y (v)
+proc vt_sense::via1 {x y {m2_along h} {m1_along v}} {
+    if {$m1_along eq "v"} {
+        square m1 $x $y 0.26 0.32
+    } else {
+        square m1 $x $y 0.32 0.26
+    }
+    if {$m2_along eq "h"} {
+        square m2 $x $y 0.32 0.26
+    } else {
+        square m2 $x $y 0.26 0.32
+    }
+    square via1 $x $y 0.26
+}
+
+proc vt_sense::via2 {x y} {
+    square m2 $x $y 0.37 0.28
+    square m3 $x $y 0.33
+    square via2 $x $y 0.28
+}
+
+proc vt_sense::stack {x y} {
+    via1 $x $y
+    via2 $x $y
+}
+
+# m1 of a source or drain strip, carried out of the diffusion
+proc vt_sense::strip {x y1 y2} {
+    vbar m1 $x $y1 $y2 0.23
+}
+
+proc vt_sense::track {x1 x2 y} {
+    hbar m2 $x1 $x2 $y 0.26
+}
+
+proc vt_sense::riser {x y1 y2} {
+    vbar m3 $x $y1 $y2 0.3
+}
+
+# device geometry
+
+proc vt_sense::pitch {l nf} {
+    set half [expr {$l / 2.0}]
+    if {$nf > 1 && $half < 0.0925} {set half 0.0925}
+    # the generator rounds the finger outline up to the 5 nm grid
+    set outline [expr {ceil(($half + 0.29) * 200.0 - 1e-6) / 200.0}]
+    return [expr {2.0 * $outline - 0.29}]
+}
+
+proc vt_sense::strips {x l nf} {
+    set dx [pitch $l $nf]
+    set list {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        lappend list [expr {$x + ($j - $nf / 2.0) * $dx}]
+    }
+    return $list
+}
+
+proc vt_sense::gates {x l nf} {
+    set dx [pitch $l $nf]
+    set list {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend list [expr {$x + ($i + 0.5 - $nf / 2.0) * $dx}]
+    }
+    return $list
+}
+
+# poly, li and one contact over the pads of gates on one net
+proc vt_sense::gate_bar {xs l y {contact_x ""}} {
+    set contact_w [expr {$l - 0.16}]
+    if {$contact_w < 0.17} {set contact_w 0.17}
+    set half [expr {$contact_w / 2.0 + 0.08}]
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - $half}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + $half}]
+    hbar poly $x1 $x2 $y 0.33
+    hbar li $x1 $x2 $y 0.17
+    if {$contact_x eq ""} {set contact_x [expr {($x1 + $x2) / 2.0}]}
+    mcon $contact_x $y
+}
+
+# draw a generator device centred at (x, y) and flatten it into vt_sense
+proc vt_sense::device {kind x y params} {
+    variable scratch
+    cellname create $scratch
+    load $scratch
+    set values [dict merge [sky130::${kind}_defaults] \
+            {guard 0 viagate 0 min_allc 0} $params]
+    sky130::${kind}_draw $values
+
+    # the generator centres the outline with its pads, so place by the diffusion
+    select top cell
+    select clear
+    select area ndiff,ndc,nfet,pdiff,pdc,pfet
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    set dx [expr {($x1 + $x2) / 2}]
+    set dy [expr {($y1 + $y2) / 2}]
+
+    load vt_sense
+    box values 0 0 0 0
+    set use [getcell $scratch child $dx $dy parent [um $x] [um $y]]
+    flatten -doinplace $use
+    cellname delete $scratch
+}
+
+proc vt_sense::nfet {x y w l nf pads} {
+    device sky130_fd_pr__nfet_01v8 $x $y [pad_params $w $l $nf $pads]
+}
+
+proc vt_sense::pfet {x y w l nf pads} {
+    device sky130_fd_pr__pfet_01v8 $x $y [pad_params $w $l $nf $pads]
+}
+
+proc vt_sense::pad_params {w l nf pads} {
+    set top [expr {$pads eq "top"}]
+    return [list w $w l $l nf $nf topc $top botc [expr {!$top}]]
+}
+
+proc vt_sense::pad_y {y w pads kind} {
+    set reach [expr {$kind eq "pfet" ? 0.32 : 0.275}]
+    if {$pads eq "top"} {
+        return [expr {$y + $w / 2.0 + $reach}]
+    }
+    return [expr {$y - $w / 2.0 - $reach}]
+}
+
+# taps along a rail, stopping short of its ends to stay inside the well
+proc vt_sense::tap_rail {tap contact x1 x2 y} {
+    hbar m1 $x1 $x2 $y 0.48
+    set x1 [expr {$x1 + 0.2}]
+    set x2 [expr {$x2 - 0.2}]
+    hbar $tap $x1 $x2 $y 0.17
+    hbar li [expr {$x1 + 0.04}] [expr {$x2 - 0.04}] $y 0.17
+    hbar $contact [expr {$x1 + 0.12}] [expr {$x2 - 0.12}] $y 0.17
+    hbar mcon [expr {$x1 + 0.12}] [expr {$x2 - 0.12}] $y 0.17
+}
+
+proc vt_sense::pin {name layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make
+}
+
+proc draw_vt_sense {} {
+    # placement reads and sets coordinates in internal units
+    set saved_snap [snap]
+    snap internal
+    vt_sense::draw
+    snap $saved_snap
+}
+
+proc vt_sense::draw {} {
+    foreach name [info vars [namespace current]::*] {
+        variable [namespace tail $name]
+    }
+    if {[lsearch [cellname list allcells] vt_sense] >= 0} {
+        cellname delete vt_sense
+    }
+    cellname create vt_sense
+    load vt_sense
+
+    # floorplan
+    set xc 4.8
+    set width [expr {$xc + 7.6}]
+    set pair_wf [expr {$pair_w / $pair_fingers}]
+    set tail_wf [expr {$tail_w / $tail_fingers}]
+    set latch_n_wf [expr {$latch_n_w / $latch_n_fingers}]
+    set latch_p_wf [expr {$latch_p_w / $latch_p_fingers}]
+    set trip_p_wf [expr {$trip_p_w / 2}]
+
+    set y_vdd 0.35
+    set y_pre_land 0.95
+    set pre_top [expr {$y_pre_land + 0.3 + $out_pre_w}]
+    set y_sae_pre [expr {$pre_top + 0.32}]
+    set y_vvdd_pre [expr {$pre_top - 0.29}]
+    set y_side_pre [expr {$pre_top - 0.71}]
+    set y_outb_p [expr {$y_sae_pre + 0.6}]
+    set y_latch_p [expr {$y_outb_p + 0.32 + $latch_p_wf / 2.0}]
+    set y_out_p [expr {$y_latch_p + 0.32 + $latch_p_wf / 2.0}]
+    set y_well [expr {$y_out_p + 0.4}]
+    set y_outb_n [expr {$y_out_p + 0.7}]
+    set y_latch_n [expr {$y_outb_n + 0.275 + $latch_n_wf / 2.0}]
+    set y_sidep_n [expr {$y_latch_n + 0.4}]
+    set y_siden_n [expr {$y_latch_n - 0.4}]
+    set y_out_n [expr {$y_latch_n + 0.275 + $latch_n_wf / 2.0}]
+    set y_vss [expr {$y_out_n + 0.65}]
+    set y_tail [expr {$y_vss + 1.6}]
+    set y_sae [expr {$y_tail - 0.275 - $tail_wf / 2.0}]
+    set y_inp [expr {$y_tail + $tail_wf / 2.0 + 0.35}]
+    set y_inn [expr {$y_inp + 0.5}]
+    set y_lower_pad [expr {$y_inn + 0.55}]
+    set y_lower [expr {$y_lower_pad + 0.275 + $pair_wf / 2.0}]
+    set y_tail_bar [expr {$y_lower + $pair_wf / 2.0 + 0.3}]
+    set y_cross_lo [expr {$y_tail_bar + 0.5}]
+    set y_cross_hi [expr {$y_cross_lo + 0.7}]
+    set y_upper [expr {$y_cross_hi + 0.35 + $pair_wf / 2.0}]
+    set y_upper_pad [expr {$y_upper + $pair_wf / 2.0 + 0.275}]
+    set y_top [expr {$y_upper_pad + 0.45}]
+
+    set x_side 3.0
+    set x_in 3.7
+    set x_out 1.49
+    set x_shield 4.4
+
+    # input pair, cross quad: upper row dummy A A B B dummy, lower row dummy B B A A dummy
+    set pair_nf [expr {$pair_fingers + 2}]
+    nfet $xc $y_upper $pair_wf $pair_l $pair_nf top
+    nfet $xc $y_lower $pair_wf $pair_l $pair_nf bottom
+    set sx [strips $xc $pair_l $pair_nf]
+    set gx [gates $xc $pair_l $pair_nf]
+    set upper_bottom [expr {$y_upper - $pair_wf / 2.0}]
+    set lower_top [expr {$y_lower + $pair_wf / 2.0}]
+
+    # tail columns between the rows, joined under the drain crossing
+    foreach j {0 1 3 5 6} {
+        strip [lindex $sx $j] $lower_top $upper_bottom
+        via1 [lindex $sx $j] $y_tail_bar
+    }
+    track [lindex $sx 0] [lindex $sx 6] $y_tail_bar
+
+    # dummy gates tied to the tail
+    foreach {y_pad y_edge} [list $y_upper_pad [expr {$y_upper + $pair_wf / 2.0}] \
+            $y_lower_pad [expr {$y_lower - $pair_wf / 2.0}]] {
+        foreach {j i} {0 0 6 5} {
+            set x_strip [lindex $sx $j]
+            set x_gate [lindex $gx $i]
+            gate_bar [list $x_gate] $pair_l $y_pad
+            strip $x_strip $y_edge $y_pad
+            hbar m1 [expr {min($x_strip - 0.115, $x_gate - 0.17)}] \
+                    [expr {max($x_strip + 0.115, $x_gate + 0.17)}] $y_pad 0.26
+        }
+    }
+
+    # pair gates
+    set x_a [lindex $sx 2]
+    set x_b [lindex $sx 4]
+    gate_bar [lrange $gx 1 2] $pair_l $y_upper_pad $x_a
+    gate_bar [lrange $gx 3 4] $pair_l $y_upper_pad $x_b
+    gate_bar [lrange $gx 1 2] $pair_l $y_lower_pad $x_a
+    gate_bar [lrange $gx 3 4] $pair_l $y_lower_pad $x_b
+
+    # INP: DL, upper left, down the left side, under the lower row to lower right
+    pad_via $x_a $y_upper_pad
+    vbar m2 $x_a $y_upper_pad $y_top 0.26
+    track [expr {$xc - $x_in}] $x_a $y_upper_pad
+    via2 [expr {$xc - $x_in}] $y_upper_pad
+    riser [expr {$xc - $x_in}] $y_inp $y_upper_pad
+    via2 [expr {$xc - $x_in}] $y_inp
+    track [expr {$xc - $x_in}] [expr {$x_b + 0.16}] $y_inp
+    via1 $x_b $y_inp
+    strip $x_b [expr {$y_inp - 0.16}] $y_lower_pad
+
+    # INN: the mirror image, its lower run above that of INP
+    pad_via $x_b $y_upper_pad
+    vbar m2 $x_b $y_upper_pad $y_top 0.26
+    track $x_b [expr {$xc + $x_in}] $y_upper_pad
+    via2 [expr {$xc + $x_in}] $y_upper_pad
+    riser [expr {$xc + $x_in}] $y_inn $y_upper_pad
+    via2 [expr {$xc + $x_in}] $y_inn
+    track [expr {$x_a - 0.16}] [expr {$xc + $x_in}] $y_inn
+    via1 $x_a $y_inn
+    strip $x_a [expr {$y_inn - 0.16}] $y_lower_pad
+
+    # pair drains cross between the rows: SIDEP in m2, SIDEN in m3
+    strip $x_a [expr {$y_cross_hi - 0.16}] $upper_bottom
+    strip $x_b [expr {$y_cross_hi - 0.16}] $upper_bottom
+    strip $x_a $lower_top [expr {$y_cross_lo + 0.16}]
+    strip $x_b $lower_top [expr {$y_cross_lo + 0.16}]
+    via1 $x_a $y_cross_hi
+    track [expr {$xc - $x_side}] [expr {$xc + 0.14}] $y_cross_hi
+    vbar m2 $xc $y_cross_lo $y_cross_hi 0.28
+    track [expr {$xc - 0.14}] [expr {$x_b + 0.16}] $y_cross_lo
+    via1 $x_b $y_cross_lo
+    via2 [expr {$xc - $x_side}] $y_cross_hi
+    stack $x_b $y_cross_hi
+    hbar m3 [expr {$xc - 0.15}] [expr {$xc + $x_side + 0.15}] $y_cross_hi 0.3
+    vbar m3 $xc [expr {$y_cross_lo - 0.15}] [expr {$y_cross_hi + 0.15}] 0.3
+    hbar m3 $x_a [expr {$xc + 0.15}] $y_cross_lo 0.3
+    stack $x_a $y_cross_lo
+
+    # tail
+    nfet $xc $y_tail $tail_wf $tail_l $tail_fingers bottom
+    set tx [strips $xc $tail_l $tail_fingers]
+    set tail_top [expr {$y_tail + $tail_wf / 2.0}]
+    strip $xc $tail_top [expr {$y_lower - $pair_wf / 2.0}]
+    foreach x [list [lindex $tx 0] [lindex $tx 2]] {
+        strip $x $y_vss [expr {$y_tail - $tail_wf / 2.0}]
+    }
+    gate_bar [gates $xc $tail_l $tail_fingers] $tail_l $y_sae
+
+    # SAE: from the bottom edge up the axis to the precharge row and the tail gate
+    pad_via $xc $y_sae
+    via2 $xc $y_sae
+    riser $xc 0.15 $y_sae
+    via2 $xc $y_sae_pre
+
+    # substrate rail
+    tap_rail psd psc 0 $width $y_vss
+
+    # latch nmos, interdigitated: XNLB XNL XNLB XNL
+    set island_pitch 1.55
+    set islands {}
+    foreach k {-1.5 -0.5 0.5 1.5} device {XNLB XNL XNLB XNL} {
+        lappend islands [expr {$xc + $k * $island_pitch}] $device
+    }
+    set latch_n_bottom [expr {$y_latch_n - $latch_n_wf / 2.0}]
+    set latch_n_top [expr {$y_latch_n + $latch_n_wf / 2.0}]
+    foreach {x device} $islands {
+        set gx_island [gates $x $latch_n_l 2]
+        set sx_island [strips $x $latch_n_l 2]
+        if {$device eq "XNLB"} {
+            # gate OUT from above, drain OUTB below, source SIDEP
+            nfet $x $y_latch_n $latch_n_wf $latch_n_l 2 top
+            gate_bar $gx_island $latch_n_l $y_out_n
+            pad_via $x $y_out_n
+            strip $x [expr {$y_outb_n - 0.16}] $latch_n_bottom
+            via1 $x $y_outb_n
+            via1 [lindex $sx_island 0] $y_sidep_n
+            via1 [lindex $sx_island 2] $y_sidep_n
+        } else {
+            nfet $x $y_latch_n $latch_n_wf $latch_n_l 2 bottom
+            gate_bar $gx_island $latch_n_l $y_outb_n
+            pad_via $x $y_outb_n
+            strip $x $latch_n_top [expr {$y_out_n + 0.16}]
+            via1 $x $y_out_n
+            via1 [lindex $sx_island 0] $y_siden_n
+            via1 [lindex $sx_island 2] $y_siden_n
+        }
+    }
+    set x_first [lindex $islands 0]
+    set x_last [lindex $islands 6]
+    track $x_first $x_last $y_out_n
+    track $x_first $x_last $y_outb_n
+    set sx_last_a [lindex [strips [lindex $islands 4] $latch_n_l 2] 2]
+    set sx_first_b [lindex [strips [lindex $islands 2] $latch_n_l 2] 0]
+    track [expr {$xc - $x_side}] [expr {$sx_last_a + 0.16}] $y_sidep_n
+    track [expr {$sx_first_b - 0.16}] [expr {$xc + $x_side}] $y_siden_n
+
+    # latch pmos, interdigitated in pairs of fingers around shared VVDD strips
+    set latch_p_dx [pitch $latch_p_l 2]
+    set units {}
+    foreach k {-3 -1 1 3} device {XPLB XPL XPLB XPL} {
+        lappend units [expr {$xc + $k * $latch_p_dx}] $device
+    }
+    set latch_p_bottom [expr {$y_latch_p - $latch_p_wf / 2.0}]
+    set latch_p_top [expr {$y_latch_p + $latch_p_wf / 2.0}]
+    foreach {x device} $units {
+        set gx_unit [gates $x $latch_p_l 2]
+        if {$device eq "XPLB"} {
+            # gate OUT from above, drain OUTB below
+            pfet $x $y_latch_p $latch_p_wf $latch_p_l 2 top
+            gate_bar $gx_unit $latch_p_l $y_out_p
+            pad_via $x $y_out_p
+            strip $x [expr {$y_outb_p - 0.16}] $latch_p_bottom
+            via1 $x $y_outb_p
+        } else {
+            pfet $x $y_latch_p $latch_p_wf $latch_p_l 2 bottom
+            gate_bar $gx_unit $latch_p_l $y_outb_p
+            pad_via $x $y_outb_p
+            strip $x $latch_p_top [expr {$y_out_p + 0.16}]
+            via1 $x $y_out_p
+        }
+    }
+    set px_first [lindex $units 0]
+    set px_last [lindex $units 6]
+    track $px_first $px_last $y_out_p
+    track $px_first $px_last $y_outb_p
+    set sx_latch_p [strips $xc $latch_p_l [expr {2 * $latch_p_fingers}]]
+    for {set j 0} {$j < [llength $sx_latch_p]} {incr j 2} {
+        via1 [lindex $sx_latch_p $j] $y_latch_p
+    }
+
+    # OUT and OUTB risers to the bottom edge
+    set x_outb [expr {$xc - $x_out}]
+    set x_outp [expr {$xc + $x_out}]
+    riser $x_outp 0.15 $y_out_n
+    via2 $x_outp $y_out_n
+    via2 $x_outp $y_out_p
+    riser $x_outb 0.15 $y_outb_n
+    via2 $x_outb $y_outb_n
+    via2 $x_outb $y_outb_p
+
+    # precharges: XPRB, XPSB and XPS, XPR, tops aligned
+    set x_prb [expr {$xc - 1.27}]
+    set x_pr [expr {$xc + 1.27}]
+    pfet $x_prb [expr {$pre_top - $out_pre_w / 2.0}] $out_pre_w $pre_l 1 top
+    pfet $x_pr [expr {$pre_top - $out_pre_w / 2.0}] $out_pre_w $pre_l 1 top
+    pfet $xc [expr {$pre_top - $side_pre_w / 2.0}] $side_pre_w $pre_l 2 top
+    gate_bar [list $x_prb] $pre_l $y_sae_pre
+    gate_bar [list $x_pr] $pre_l $y_sae_pre
+    gate_bar [gates $xc $pre_l 2] $pre_l $y_sae_pre
+    foreach x [list $x_prb $xc $x_pr] {pad_via $x $y_sae_pre}
+    track $x_prb $x_pr $y_sae_pre
+    set sx_pre [strips $xc $pre_l 2]
+    via1 [lindex $sx_pre 0] $y_side_pre
+    via1 [lindex $sx_pre 2] $y_side_pre
+    track [expr {$xc - $x_side}] [lindex $sx_pre 0] $y_side_pre
+    track [lindex $sx_pre 2] [expr {$xc + $x_side}] $y_side_pre
+    set pre_bottom [expr {$pre_top - $out_pre_w}]
+    foreach x [list $x_outb $x_outp] {
+        strip $x [expr {$y_pre_land - 0.16}] $pre_bottom
+        stack $x $y_pre_land
+    }
+
+    # SIDEP and SIDEN down the sides
+    foreach x [list [expr {$xc - $x_side}] [expr {$xc + $x_side}]] y_latch [list $y_sidep_n $y_siden_n] {
+        riser $x $y_side_pre $y_cross_hi
+        via2 $x $y_latch
+        via2 $x $y_side_pre
+    }
+
+    # detector
+    set xd [expr {$xc + 6.0}]
+    set x_rbl [expr {$xc + 6.95}]
+    set x_det [expr {$xc + 5.2}]
+    set y_trip_p $y_vvdd_pre
+    set y_rbl_pre $y_latch_p
+    set y_trip_n [expr {$y_vss - 1.92}]
+    pfet $xd $y_trip_p $trip_p_wf $trip_l 2 top
+    pfet $xd $y_rbl_pre $rbl_pre_w $pre_l 1 top
+    nfet $xd $y_trip_n $trip_n_w $trip_l 1 bottom
+    set y_trip_p_pad [pad_y $y_trip_p $trip_p_wf top pfet]
+    set y_pre_b [pad_y $y_rbl_pre $rbl_pre_w top pfet]
+    set y_trip_n_pad [pad_y $y_trip_n $trip_n_w bottom nfet]
+    gate_bar [gates $xd $trip_l 2] $trip_l $y_trip_p_pad
+    gate_bar [list $xd] $pre_l $y_pre_b
+    gate_bar [list $xd] $trip_l $y_trip_n_pad
+    set sx_trip_p [strips $xd $trip_l 2]
+    set sx_pre_rbl [strips $xd $pre_l 1]
+    set sx_trip_n [strips $xd $trip_l 1]
+
+    # RBL from the top edge to the trip gates and the precharge drain
+    riser $x_rbl $y_trip_p_pad $y_top
+    foreach y [list $y_trip_p_pad $y_trip_n_pad] {
+        pad_via $xd $y
+        track $xd $x_rbl $y
+        via2 $x_rbl $y
+    }
+    via1 [lindex $sx_pre_rbl 1] $y_rbl_pre v
+    track [lindex $sx_pre_rbl 1] $x_rbl $y_rbl_pre
+    via2 $x_rbl $y_rbl_pre
+
+    # DET from both trip drains to the right edge
+    set y_det_p [expr {$y_trip_p - 0.47}]
+    riser $x_det $y_det_p $y_trip_n
+    via1 $xd $y_det_p
+    track $x_det $xd $y_det_p
+    via2 $x_det $y_det_p
+    via1 [lindex $sx_trip_n 0] $y_trip_n
+    track $x_det $width $y_trip_n
+    via2 $x_det $y_trip_n
+    strip [lindex $sx_trip_n 1] [expr {$y_trip_n + $trip_n_w / 2.0}] $y_vss
+
+    # PRE_B to the right edge
+    pad_via $xd $y_pre_b
+    track $xd $width $y_pre_b
+
+    # VVDD tracks over the pmos rows, joined at the left edge
+    via1 [lindex [strips $x_prb $pre_l 1] 1] $y_vvdd_pre
+    via1 [lindex [strips $x_pr $pre_l 1] 0] $y_vvdd_pre
+    via1 $xc $y_vvdd_pre
+    via1 [lindex $sx_trip_p 0] $y_vvdd_pre
+    via1 [lindex $sx_trip_p 2] $y_vvdd_pre
+    track 0 [expr {[lindex $sx_trip_p 2] + 0.16}] $y_vvdd_pre
+    via1 [lindex $sx_pre_rbl 0] $y_rbl_pre v
+    track 0 [lindex $sx_pre_rbl 0] $y_rbl_pre
+    vbar m2 0.33 $y_vvdd_pre $y_rbl_pre 0.26
+
+    # grounded m3 on both sides, so the two halves see the same neighbours
+    foreach x [list [expr {$xc - $x_shield}] [expr {$xc + $x_shield}]] {
+        riser $x [expr {$y_pre_land - 0.2}] [expr {$y_upper_pad + 0.2}]
+        stack $x $y_vss
+    }
+
+    # well, well taps
+    rect nwell 0 0 $width $y_well
+    tap_rail nsd nsc 0 $width $y_vdd
+
+    # ports, in the order of the schematic
+    via2 $x_rbl [expr {$y_top - 0.2}]
+    vbar m2 $x_rbl [expr {$y_top - 0.34}] $y_top 0.28
+    foreach x [list $x_outb $xc $x_outp] {
+        via2 $x 0.3
+        vbar m2 $x 0 0.44 0.28
+    }
+    pin DL m2 [expr {$x_a - 0.13}] [expr {$y_top - 0.26}] [expr {$x_a + 0.13}] $y_top
+    pin DLB m2 [expr {$x_b - 0.13}] [expr {$y_top - 0.26}] [expr {$x_b + 0.13}] $y_top
+    foreach name {SAE OUT OUTB} x [list $xc $x_outp $x_outb] {
+        pin $name m2 [expr {$x - 0.14}] 0 [expr {$x + 0.14}] 0.26
+    }
+    pin RBL m2 [expr {$x_rbl - 0.14}] [expr {$y_top - 0.26}] [expr {$x_rbl + 0.14}] $y_top
+    pin PRE_B m2 [expr {$width - 0.26}] [expr {$y_pre_b - 0.13}] $width [expr {$y_pre_b + 0.13}]
+    pin DET m2 [expr {$width - 0.26}] [expr {$y_trip_n - 0.13}] $width [expr {$y_trip_n + 0.13}]
+    pin VVDD m2 0 [expr {$y_vvdd_pre - 0.13}] 0.26 [expr {$y_vvdd_pre + 0.13}]
+    pin VDD m1 0 [expr {$y_vdd - 0.24}] 0.26 [expr {$y_vdd + 0.24}]
+    pin VSS m1 0 [expr {$y_vss - 0.24}] 0.26 [expr {$y_vss + 0.24}]
+
+    select top cell
+}
