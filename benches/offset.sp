@@ -47,19 +47,20 @@ xslice bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 0 0 rbl
 + rsel_b0 rsel_b1 rsel_b2 rsel_b3 wsel0 wsel1 wsel2 wsel3 pre_b dl dlb sae out outb det
 + vvdd vdd 0 vt_slice
 
-* wire loads
-Cbl0 bl0 0 5f
-Cblb0 blb0 0 5f
-Cbl1 bl1 0 5f
-Cblb1 blb1 0 5f
-Cbl2 bl2 0 5f
-Cblb2 blb2 0 5f
-Cbl3 bl3 0 5f
-Cblb3 blb3 0 5f
+* wire loads outside the slice: 14 of 16 rows of bitline, the data lines' run to the write
+* driver, and the other bits' share of SAE
+Cbl0 bl0 0 4.375f
+Cblb0 blb0 0 4.375f
+Cbl1 bl1 0 4.375f
+Cblb1 blb1 0 4.375f
+Cbl2 bl2 0 4.375f
+Cblb2 blb2 0 4.375f
+Cbl3 bl3 0 4.375f
+Cblb3 blb3 0 4.375f
 Crbl rbl 0 5f
-Cdl dl 0 4f
-Cdlb dlb 0 4f
-Csae sae 0 15f
+Cdl dl 0 1f
+Cdlb dlb 0 1f
+Csae sae 0 11.25f
 
 * stand-ins for the output latch and timer inputs
 Xoutload out 0 0 vdd vvdd outload sky130_fd_sc_hd__inv_1

@@ -104,6 +104,18 @@ def weak_current(header, netlist, folder, shifts):
 READ_WORD, OTHER_WORD = 63, 62
 
 
+def flat_slice(lines, netlist_text):
+    """Nodes inside the slice renamed as an extracted, flat vt_slice names them (xc00.q becomes xc00_q).
+
+    signoff renames such nodes in plain decks, but this bench writes its own.
+    """
+    if not re.search(r"(?im)^\.subckt\s+vt_slice\b", netlist_text):
+        return lines
+    if any(line.lower().startswith("xc00 ") for line in subckt.lines(netlist_text, "vt_slice")):
+        return lines
+    return [re.sub(r"\bxdut\.xslice\.(\w+)\.(\w+)", r"xdut.xslice.\1_\2", line) for line in lines]
+
+
 def read_deck(header, netlist, shifts, cells):
     """Reads of 1111, 0000 (the weak cell) and 1111 again, after power-up."""
     schedule = benches.Schedule()
@@ -115,7 +127,8 @@ def read_deck(header, netlist, shifts, cells):
     lines = ["vantram read", f".include {header}", f".include {netlist}",
              f".include {cells}", ".include benches/harness.spice"]
     lines += benches.supplies() + schedule.sources()
-    lines += [benches.POWER_UP] + benches.array_state(lambda word: pattern.get(word, 0b0101))
+    state = [benches.POWER_UP] + benches.array_state(lambda word: pattern.get(word, 0b0101))
+    lines += flat_slice(state, Path(netlist).read_text())
     lines.append(f".tran 0.5n {schedule.stop:.6g} uic")
     weak_edge = schedule.reads[1][0]
     lines += [".control", "save v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.gclk) v(xdut.wl15) v(xdut.det) v(xdut.sae) "

@@ -94,10 +94,10 @@ xdout2 OUT2 OUTB2 LAT PRST ISO Q2 VVDD VDD VSS vt_dout
 xdout3 OUT3 OUTB3 LAT PRST ISO Q3 VVDD VDD VSS vt_dout
 
 * estimated wire loads
-cw_bl0 BL0 VSS 5f
-cw_bl1 BL1 VSS 5f
-cw_bl2 BL2 VSS 5f
-cw_bl3 BL3 VSS 5f
+cw_bl0 BL0 VSS 4.375f
+cw_bl1 BL1 VSS 4.375f
+cw_bl2 BL2 VSS 4.375f
+cw_bl3 BL3 VSS 4.375f
 cw_bl4 BL4 VSS 5f
 cw_bl5 BL5 VSS 5f
 cw_bl6 BL6 VSS 5f
@@ -110,10 +110,10 @@ cw_bl12 BL12 VSS 5f
 cw_bl13 BL13 VSS 5f
 cw_bl14 BL14 VSS 5f
 cw_bl15 BL15 VSS 5f
-cw_blb0 BLB0 VSS 5f
-cw_blb1 BLB1 VSS 5f
-cw_blb2 BLB2 VSS 5f
-cw_blb3 BLB3 VSS 5f
+cw_blb0 BLB0 VSS 4.375f
+cw_blb1 BLB1 VSS 4.375f
+cw_blb2 BLB2 VSS 4.375f
+cw_blb3 BLB3 VSS 4.375f
 cw_blb4 BLB4 VSS 5f
 cw_blb5 BLB5 VSS 5f
 cw_blb6 BLB6 VSS 5f
@@ -127,8 +127,8 @@ cw_blb13 BLB13 VSS 5f
 cw_blb14 BLB14 VSS 5f
 cw_blb15 BLB15 VSS 5f
 cw_rbl RBL VSS 5f
-cw_wl0 WL0 VSS 8f
-cw_wl1 WL1 VSS 8f
+cw_wl0 WL0 VSS 7.059f
+cw_wl1 WL1 VSS 7.059f
 cw_wl2 WL2 VSS 8f
 cw_wl3 WL3 VSS 8f
 cw_wl4 WL4 VSS 8f
@@ -144,16 +144,14 @@ cw_wl13 WL13 VSS 8f
 cw_wl14 WL14 VSS 8f
 cw_wl15 WL15 VSS 8f
 cw_rwl RWL VSS 8f
-cw_dl0 DL0 VSS 4f
+cw_dl0 DL0 VSS 1f
 cw_dl1 DL1 VSS 4f
 cw_dl2 DL2 VSS 4f
 cw_dl3 DL3 VSS 4f
-cw_dlb0 DLB0 VSS 4f
+cw_dlb0 DLB0 VSS 1f
 cw_dlb1 DLB1 VSS 4f
 cw_dlb2 DLB2 VSS 4f
 cw_dlb3 DLB3 VSS 4f
-cw_rdl RDL VSS 4f
-cw_rdlb RDLB VSS 4f
 cw_pa0 PA0 VSS 5f
 cw_pa1 PA1 VSS 5f
 cw_pa2 PA2 VSS 5f
@@ -163,18 +161,20 @@ cw_pb1 PB1 VSS 5f
 cw_pb2 PB2 VSS 5f
 cw_pb3 PB3 VSS 5f
 cw_gclk GCLK VSS 15f
-cw_pre_b PRE_B VSS 20f
+cw_pre_b PRE_B VSS 15f
 cw_wlen WLEN VSS 10f
-cw_sae SAE VSS 15f
+cw_sae SAE VSS 11.25f
 cw_wen WEN VSS 10f
 cw_lat LAT VSS 10f
 cw_det DET VSS 10f
-cw_rsel_b0 RSEL_B0 VSS 8f
-cw_rsel_b1 RSEL_B1 VSS 8f
-cw_rsel_b2 RSEL_B2 VSS 8f
-cw_rsel_b3 RSEL_B3 VSS 8f
-cw_wsel0 WSEL0 VSS 8f
-cw_wsel1 WSEL1 VSS 8f
-cw_wsel2 WSEL2 VSS 8f
-cw_wsel3 WSEL3 VSS 8f
+cw_rsel_b0 RSEL_B0 VSS 6f
+cw_rsel_b1 RSEL_B1 VSS 6f
+cw_rsel_b2 RSEL_B2 VSS 6f
+cw_rsel_b3 RSEL_B3 VSS 6f
+cw_wsel0 WSEL0 VSS 6f
+cw_wsel1 WSEL1 VSS 6f
+cw_wsel2 WSEL2 VSS 6f
+cw_wsel3 WSEL3 VSS 6f
+cw_rdl RDL VSS 6.2f
+cw_rdlb RDLB VSS 6.2f
 .ends vantram

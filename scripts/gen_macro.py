@@ -11,6 +11,18 @@ REPLICA_ACTIVE = 2
 WIRE = {"bitline": 5, "wordline": 8, "dataline": 4, "predecode": 5, "select": 8,
         "DET": 10, "SAE": 15, "PRE_B": 20, "WLEN": 10, "WEN": 10, "LAT": 10, "GCLK": 15}
 
+# Share of each estimate on a port of the drawn slice that lies outside it, since the extracted slice
+# carries its own wire: 2 of 16 rows of bit 0's bitlines, 2 of the 17 cells on WL0 and WL1, bit 0's
+# quarter of the shared controls, and of bit 0's data lines all but the run to its write driver.
+SLICE_OUTSIDE = {**{f"{line}{column}": 14 / 16 for line in ("BL", "BLB") for column in range(4)},
+                 "WL0": 15 / 17, "WL1": 15 / 17, "DL0": 1 / 4, "DLB0": 1 / 4, "SAE": 3 / 4, "PRE_B": 3 / 4,
+                 **{f"{select}{i}": 3 / 4 for select in ("RSEL_B", "WSEL") for i in range(4)}}
+
+# The replica's data-line stub carries the drawn data line of bit 0 (9.7 fF extracted) and its run to
+# the write driver, less what RBL carries beyond a bitline (the detector's input and its riser in the
+# slice), so that the replica's sense capacitance equals the real one; row replica_cap_match checks it.
+REPLICA_STUB = 6.2
+
 
 def in_tile(row, column):
     """The 2x2 tile of rows 0 and 1, columns 0 and 1 of each bit, lives in the slice or column group."""
@@ -43,7 +55,8 @@ def column_ports(bit):
             + ["PRE_B", f"DL{bit}", f"DLB{bit}", "SAE", f"OUT{bit}", f"OUTB{bit}"] + (["DET"] if bit == 0 else []) + ["VVDD", "VDD", "VSS"])
 
 
-def macro():
+def macro(wire_scale=1.0, replica_scale=None):
+    """The scales move every wire estimate, and the replica column's apart, for the crossings."""
     pins = ([f"A{i}" for i in range(6)] + [f"D{i}" for i in range(BITS)] + ["WE", "SLEEP"]
             + [f"Q{i}" for i in range(BITS)] + ["READY", "VDD", "VDDC", "VSS"])
     lines = ["* vantram: 64 x 4 SRAM macro", "* written by scripts/gen_macro.py; do not edit",
@@ -102,12 +115,16 @@ def macro():
     loads = [(f"BL{c}", "bitline") for c in range(COLUMNS)] + [(f"BLB{c}", "bitline") for c in range(COLUMNS)]
     loads += [("RBL", "bitline")] + [(f"WL{r}", "wordline") for r in range(ROWS)] + [("RWL", "wordline")]
     loads += [(f"DL{b}", "dataline") for b in range(BITS)] + [(f"DLB{b}", "dataline") for b in range(BITS)]
-    loads += [("RDL", "dataline"), ("RDLB", "dataline")]
     loads += [(f"P{half}{i}", "predecode") for half in "AB" for i in range(4)]
     loads += [(net, net) for net in ("GCLK", "PRE_B", "WLEN", "SAE", "WEN", "LAT", "DET")]
     loads += [(f"RSEL_B{i}", "select") for i in range(4)] + [(f"WSEL{i}", "select") for i in range(4)]
-    for net, kind in loads:
-        lines.append(f"cw_{net.lower()} {net} VSS {WIRE[kind]}f")
+    estimates = [(net, WIRE[kind] * SLICE_OUTSIDE.get(net, 1)) for net, kind in loads]
+    estimates += [("RDL", REPLICA_STUB), ("RDLB", REPLICA_STUB)]
+    replica_scale = wire_scale if replica_scale is None else replica_scale
+    for net, value in estimates:
+        value *= replica_scale if net in ("RBL", "RDL", "RDLB") else wire_scale
+        if value:
+            lines.append(f"cw_{net.lower()} {net} VSS {value:.4g}f")
     lines.append(".ends vantram")
     return "\n".join(lines) + "\n"
 
@@ -115,9 +132,11 @@ def macro():
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="macro")
+    parser.add_argument("--wire-scale", type=float, default=1.0, help="every wire estimate times this")
+    parser.add_argument("--replica-scale", type=float, help="the replica column's estimates times this instead")
     args = parser.parse_args()
     Path(args.out, "vt_array.spice").write_text(array())
-    Path(args.out, "vantram.spice").write_text(macro())
+    Path(args.out, "vantram.spice").write_text(macro(args.wire_scale, args.replica_scale))
 
 
 if __name__ == "__main__":

@@ -62,3 +62,12 @@ def test_read_bench_stops_without_a_kit(tmp_path):
     assert done.returncode == 1
     assert "PDK_ROOT is not set" in done.stderr
     assert not list(tmp_path.iterdir())
+
+
+def test_slice_nodes_follow_an_extracted_slice():
+    state = [".ic v(xdut.xslice.xc00.q)=0 v(xdut.xarray.xc2_0.q)=0"]
+    schematic = ".subckt vt_slice BL WL\nxc00 BL BL WL VDD VSS vt_bitcell\n.ends vt_slice\n"
+    extracted = ".subckt vt_slice BL WL\nX0 BL WL xc00_q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nC0 BL 0 1f\n.ends vt_slice\n"
+    assert read.flat_slice(state, schematic) == state
+    assert read.flat_slice(state, "* the macro's own slice\n") == state
+    assert read.flat_slice(state, extracted) == [".ic v(xdut.xslice.xc00_q)=0 v(xdut.xarray.xc2_0.q)=0"]
