@@ -3,7 +3,7 @@ CONFIG := signoff/vantram.toml
 # each macro run of ngspice holds about 2.5 GB, so the runs at once are bounded by memory as well as cores
 JOBS := $(shell python3 -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int((gb - 2) // 2.6))))")
 
-.PHONY: all ctrl macro benches march layout test clean
+.PHONY: all ctrl macro benches march layout test crossings clean
 
 all: march
 
@@ -53,6 +53,10 @@ test: ctrl macro benches layout
 	exit $$status
 	@echo "signoff/pending:"; cat signoff/pending
 	python3 -m pytest -q tests
+
+# each block's shortest bench at the crossings of the ranges, outside CI; results in build/crossings/report.md
+crossings: ctrl macro benches layout
+	python3 scripts/crossings.py --jobs $(JOBS)
 
 clean:
 	rm -rf build

@@ -104,16 +104,11 @@ def weak_current(header, netlist, folder, shifts):
 READ_WORD, OTHER_WORD = 63, 62
 
 
-def flat_slice(lines, netlist_text):
-    """Nodes inside the slice renamed as an extracted, flat vt_slice names them (xc00.q becomes xc00_q).
-
-    signoff renames such nodes in plain decks, but this bench writes its own.
-    """
+def slice_is_flat(netlist_text):
+    """Whether the netlist's vt_slice is the extracted, flat one; without one the macro's schematic is used."""
     if not re.search(r"(?im)^\.subckt\s+vt_slice\b", netlist_text):
-        return lines
-    if any(line.lower().startswith("xc00 ") for line in subckt.lines(netlist_text, "vt_slice")):
-        return lines
-    return [re.sub(r"\bxdut\.xslice\.(\w+)\.(\w+)", r"xdut.xslice.\1_\2", line) for line in lines]
+        return False
+    return not any(line.lower().startswith("xc00 ") for line in subckt.lines(netlist_text, "vt_slice"))
 
 
 def read_deck(header, netlist, shifts, cells):
@@ -127,8 +122,8 @@ def read_deck(header, netlist, shifts, cells):
     lines = ["vantram read", f".include {header}", f".include {netlist}",
              f".include {cells}", ".include benches/harness.spice"]
     lines += benches.supplies() + schedule.sources()
-    state = [benches.POWER_UP] + benches.array_state(lambda word: pattern.get(word, 0b0101))
-    lines += flat_slice(state, Path(netlist).read_text())
+    flat = slice_is_flat(Path(netlist).read_text())
+    lines += [benches.POWER_UP] + benches.array_state(lambda word: pattern.get(word, 0b0101), flat)
     lines.append(f".tran 0.5n {schedule.stop:.6g} uic")
     weak_edge = schedule.reads[1][0]
     lines += [".control", "save v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.gclk) v(xdut.wl15) v(xdut.det) v(xdut.sae) "

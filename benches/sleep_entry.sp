@@ -20,12 +20,12 @@ vs_we s_we 0 pwl(0 0 7e-08 0 7.01e-08 {vdd} 9e-08 {vdd} 9.01e-08 0)
 vs_sleep s_sleep 0 pwl(0 0 {8e-08+t_entry} 0 {8e-08+t_entry+1e-10} {vdd} {8e-08+t_entry+1e-07} {vdd} {8e-08+t_entry+1e-07+1e-10} 0)
 
 .ic v(xdut.xctrl.awake)=0 v(xdut.xctrl.awake_n)={vdd} v(xdut.vvdd)=0
-.ic v(xdut.xslice.xc00.q)=0 v(xdut.xslice.xc00.qb)={vdd} v(xdut.xgroup1.xc00.q)=0 v(xdut.xgroup1.xc00.qb)={vdd} v(xdut.xgroup2.xc00.q)=0 v(xdut.xgroup2.xc00.qb)={vdd} v(xdut.xgroup3.xc00.q)=0 v(xdut.xgroup3.xc00.qb)={vdd}
-.ic v(xdut.xslice.xc01.q)=0 v(xdut.xslice.xc01.qb)={vdd} v(xdut.xgroup1.xc01.q)=0 v(xdut.xgroup1.xc01.qb)={vdd} v(xdut.xgroup2.xc01.q)=0 v(xdut.xgroup2.xc01.qb)={vdd} v(xdut.xgroup3.xc01.q)=0 v(xdut.xgroup3.xc01.qb)={vdd}
+.ic v(xdut.xslice.xc00_q)=0 v(xdut.xslice.xc00_qb)={vdd} v(xdut.xgroup1.xc00.q)=0 v(xdut.xgroup1.xc00.qb)={vdd} v(xdut.xgroup2.xc00.q)=0 v(xdut.xgroup2.xc00.qb)={vdd} v(xdut.xgroup3.xc00.q)=0 v(xdut.xgroup3.xc00.qb)={vdd}
+.ic v(xdut.xslice.xc01_q)=0 v(xdut.xslice.xc01_qb)={vdd} v(xdut.xgroup1.xc01.q)=0 v(xdut.xgroup1.xc01.qb)={vdd} v(xdut.xgroup2.xc01.q)=0 v(xdut.xgroup2.xc01.qb)={vdd} v(xdut.xgroup3.xc01.q)=0 v(xdut.xgroup3.xc01.qb)={vdd}
 .ic v(xdut.xarray.xc0_2.q)=0 v(xdut.xarray.xc0_2.qb)={vdd} v(xdut.xarray.xc0_6.q)=0 v(xdut.xarray.xc0_6.qb)={vdd} v(xdut.xarray.xc0_10.q)=0 v(xdut.xarray.xc0_10.qb)={vdd} v(xdut.xarray.xc0_14.q)=0 v(xdut.xarray.xc0_14.qb)={vdd}
 .ic v(xdut.xarray.xc0_3.q)=0 v(xdut.xarray.xc0_3.qb)={vdd} v(xdut.xarray.xc0_7.q)=0 v(xdut.xarray.xc0_7.qb)={vdd} v(xdut.xarray.xc0_11.q)=0 v(xdut.xarray.xc0_11.qb)={vdd} v(xdut.xarray.xc0_15.q)=0 v(xdut.xarray.xc0_15.qb)={vdd}
-.ic v(xdut.xslice.xc10.q)=0 v(xdut.xslice.xc10.qb)={vdd} v(xdut.xgroup1.xc10.q)=0 v(xdut.xgroup1.xc10.qb)={vdd} v(xdut.xgroup2.xc10.q)=0 v(xdut.xgroup2.xc10.qb)={vdd} v(xdut.xgroup3.xc10.q)=0 v(xdut.xgroup3.xc10.qb)={vdd}
-.ic v(xdut.xslice.xc11.q)=0 v(xdut.xslice.xc11.qb)={vdd} v(xdut.xgroup1.xc11.q)=0 v(xdut.xgroup1.xc11.qb)={vdd} v(xdut.xgroup2.xc11.q)=0 v(xdut.xgroup2.xc11.qb)={vdd} v(xdut.xgroup3.xc11.q)=0 v(xdut.xgroup3.xc11.qb)={vdd}
+.ic v(xdut.xslice.xc10_q)=0 v(xdut.xslice.xc10_qb)={vdd} v(xdut.xgroup1.xc10.q)=0 v(xdut.xgroup1.xc10.qb)={vdd} v(xdut.xgroup2.xc10.q)=0 v(xdut.xgroup2.xc10.qb)={vdd} v(xdut.xgroup3.xc10.q)=0 v(xdut.xgroup3.xc10.qb)={vdd}
+.ic v(xdut.xslice.xc11_q)=0 v(xdut.xslice.xc11_qb)={vdd} v(xdut.xgroup1.xc11.q)=0 v(xdut.xgroup1.xc11.qb)={vdd} v(xdut.xgroup2.xc11.q)=0 v(xdut.xgroup2.xc11.qb)={vdd} v(xdut.xgroup3.xc11.q)=0 v(xdut.xgroup3.xc11.qb)={vdd}
 .ic v(xdut.xarray.xc1_2.q)=0 v(xdut.xarray.xc1_2.qb)={vdd} v(xdut.xarray.xc1_6.q)=0 v(xdut.xarray.xc1_6.qb)={vdd} v(xdut.xarray.xc1_10.q)=0 v(xdut.xarray.xc1_10.qb)={vdd} v(xdut.xarray.xc1_14.q)=0 v(xdut.xarray.xc1_14.qb)={vdd}
 .ic v(xdut.xarray.xc1_3.q)=0 v(xdut.xarray.xc1_3.qb)={vdd} v(xdut.xarray.xc1_7.q)=0 v(xdut.xarray.xc1_7.qb)={vdd} v(xdut.xarray.xc1_11.q)=0 v(xdut.xarray.xc1_11.qb)={vdd} v(xdut.xarray.xc1_15.q)=0 v(xdut.xarray.xc1_15.qb)={vdd}
 .ic v(xdut.xarray.xc2_0.q)=0 v(xdut.xarray.xc2_0.qb)={vdd} v(xdut.xarray.xc2_4.q)=0 v(xdut.xarray.xc2_4.qb)={vdd} v(xdut.xarray.xc2_8.q)=0 v(xdut.xarray.xc2_8.qb)={vdd} v(xdut.xarray.xc2_12.q)=0 v(xdut.xarray.xc2_12.qb)={vdd}

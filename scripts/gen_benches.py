@@ -24,13 +24,21 @@ def checkerboard(word):
     return 0b1111 * ((word & 1) ^ ((word >> 2) & 1))
 
 
-def cell_nodes(word, bit):
-    """The storage nodes Q and QB of a word's bit, as nodes of the harness."""
+def cell_nodes(word, bit, flat_slice=True):
+    """The storage nodes Q and QB of a word's bit, as nodes of the harness.
+
+    The slice is simulated as extracted, a flat netlist in which the schematic's
+    xc00/q is the net xc00_q; signoff renames such nodes only in a cell placed at
+    the top of a deck, so the macro benches name them as the extracted slice does.
+    """
     row, select = word >> 2, word & 3
     column = 4 * bit + select
     if row < 2 and select < 2:
-        group = "xslice" if bit == 0 else f"xgroup{bit}"
-        return f"xdut.{group}.xc{row}{select}.q", f"xdut.{group}.xc{row}{select}.qb"
+        cell = f"xc{row}{select}"
+        if bit == 0:
+            joint = "_" if flat_slice else "."
+            return f"xdut.xslice.{cell}{joint}q", f"xdut.xslice.{cell}{joint}qb"
+        return f"xdut.xgroup{bit}.{cell}.q", f"xdut.xgroup{bit}.{cell}.qb"
     return f"xdut.xarray.xc{row}_{column}.q", f"xdut.xarray.xc{row}_{column}.qb"
 
 
@@ -43,6 +51,7 @@ class Schedule:
     """Piecewise-linear levels (0 or 1) of every input pin, and the reads to check."""
 
     cycles: int = 0
+    clock_start: int = 0  # the clock stays low until this cycle's rising edge
     levels: dict = field(default_factory=lambda: {name: [("0", 0)] for name in INPUTS})
     reads: list = field(default_factory=list)  # (rising edge time, word, expected data)
     writes: list = field(default_factory=list)  # rising edge times
@@ -99,7 +108,8 @@ class Schedule:
         self.cycles += cycles + 1
 
     def sources(self):
-        lines = [f"vs_clk s_clk 0 pulse(0 {{vdd}} {PERIOD - EDGE / 2:.6g} {EDGE:.6g} {EDGE:.6g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})"]
+        start = self.rising(self.clock_start) - EDGE / 2
+        lines = [f"vs_clk s_clk 0 pulse(0 {{vdd}} {start:.6g} {EDGE:.6g} {EDGE:.6g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})"]
         for name in INPUTS:
             points = " ".join(f"{time} {level(value)}" for time, value in self.levels[name])
             lines.append(f"vs_{name} s_{name} 0 pwl({points})")
@@ -116,13 +126,13 @@ def supplies(ramp=None):
     return [f"vsupply vsup 0 pwl(0 0 {ramp:g} {{vdd}})", f"vcontrol vsupc 0 pwl(0 0 {ramp:g} {{vdd}})"]
 
 
-def array_state(pattern):
+def array_state(pattern, flat_slice=True):
     """.ic lines for the array holding pattern(word) in every word."""
     lines = []
     for word in range(WORDS):
         nodes = []
         for bit in range(BITS):
-            q, qb = cell_nodes(word, bit)
+            q, qb = cell_nodes(word, bit, flat_slice)
             value = (pattern(word) >> bit) & 1
             nodes.append(f"v({q})={level(value)} v({qb})={level(not value)}")
         lines.append(".ic " + " ".join(nodes))
@@ -260,6 +270,10 @@ def powerup():
 WAKE_WORD = 23
 WAKE_FALL = 41e-9
 WAKE_SPAN = 130e-9
+# Halving this step moved t_wake by 0.014 ns at ss cold and 0.009 ns at ff hot, and a 16 ns step gives
+# the same run, because the clock's edges every 10 ns bind it; the comparators' decisions in vt_pgood
+# are followed by the truncation-error control, not by the maximum step.
+WAKE_STEP = 8e-9
 
 
 def wake():
@@ -280,7 +294,7 @@ def wake():
     lines += [f"vs_d{bit} s_d{bit} 0 0" for bit in range(BITS)] + ["vs_we s_we 0 0"]
     lines.append(f"vs_sleep s_sleep 0 pwl(0 {{vdd}} {{{WAKE_FALL:.6g}+phase}} {{vdd}} {{{WAKE_FALL:.6g}+phase+{EDGE:g}}} 0)")
     lines += ["", ASLEEP, ".ic v(xdut.vvdd)=0"] + array_state(lambda word: 0b1111 if word == WAKE_WORD else 0)
-    lines += ["", f".tran 2n {WAKE_SPAN:.6g} uic", ".control",
+    lines += ["", f".tran 2n {WAKE_SPAN:.6g} 0 {WAKE_STEP:g} uic", ".control",
               f"save {SAVED} v(xdut.gclk) v(xdut.xctrl.awake)",
               "let t_wake = 0", "let gclk_min = 1", "let vvdd_min = 2", "let tries = 0",
               "let phase = 0",
@@ -341,11 +355,17 @@ def sleep():
 
     A, D and WE are held high in sleep, so the current into those pins shows
     any path from a pin into the gated rail.
+
+    CLK stays low until the window ends, as a hub that stops its clock in sleep
+    would hold it, because its edges set the run's time steps and the controller,
+    whose supply is not counted, is the only block that sees them. Against a
+    clock running through the window, at ff_085C_1v98, the sleep current moved
+    by 0.45% and the run took 608 s against 863 s.
     """
     schedule = Schedule()
     for name in INPUTS:
         schedule.levels[name] = [("0", 1)]
-    schedule.cycles = int(SLEEP_SETTLE / PERIOD)
+    schedule.cycles = schedule.clock_start = int(SLEEP_SETTLE / PERIOD)
     schedule.set("sleep", SLEEP_SETTLE + 2e-9, 0)
     schedule.hold_inputs(0)
     schedule.idle(3)

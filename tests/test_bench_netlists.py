@@ -65,9 +65,16 @@ def test_read_bench_stops_without_a_kit(tmp_path):
 
 
 def test_slice_nodes_follow_an_extracted_slice():
-    state = [".ic v(xdut.xslice.xc00.q)=0 v(xdut.xarray.xc2_0.q)=0"]
     schematic = ".subckt vt_slice BL WL\nxc00 BL BL WL VDD VSS vt_bitcell\n.ends vt_slice\n"
     extracted = ".subckt vt_slice BL WL\nX0 BL WL xc00_q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\nC0 BL 0 1f\n.ends vt_slice\n"
-    assert read.flat_slice(state, schematic) == state
-    assert read.flat_slice(state, "* the macro's own slice\n") == state
-    assert read.flat_slice(state, extracted) == [".ic v(xdut.xslice.xc00_q)=0 v(xdut.xarray.xc2_0.q)=0"]
+    assert not read.slice_is_flat(schematic)
+    assert not read.slice_is_flat("* the macro's own slice\n")
+    assert read.slice_is_flat(extracted)
+
+
+def test_slice_cells_take_the_extracted_names():
+    import gen_benches
+    assert gen_benches.cell_nodes(1, 0) == ("xdut.xslice.xc01_q", "xdut.xslice.xc01_qb")
+    assert gen_benches.cell_nodes(1, 0, flat_slice=False) == ("xdut.xslice.xc01.q", "xdut.xslice.xc01.qb")
+    assert gen_benches.cell_nodes(1, 2) == ("xdut.xgroup2.xc01.q", "xdut.xgroup2.xc01.qb")
+    assert gen_benches.cell_nodes(2, 0) == ("xdut.xarray.xc0_2.q", "xdut.xarray.xc0_2.qb")
