@@ -99,8 +99,31 @@ proc vt_sense::track {x1 x2 y} {
     hbar m2 $x1 $x2 $y 0.26
 }
 
+# as wide as a via2's m3, so that close vias leave no notch
 proc vt_sense::riser {x y1 y2} {
-    vbar m3 $x $y1 $y2 0.3
+    vbar m3 $x $y1 $y2 0.33
+}
+
+# Two nets that swap sides on the axis.  The first runs in from the left on y_from, crosses on
+# an m3 riser on the axis and leaves to the right on y_to.  The second is its mirror image, but
+# passes under that riser on y_mid between two risers of its own, so that both nets carry the
+# same lengths of m2 and m3.
+proc vt_sense::crossing {xc reach span y_from y_mid y_to} {
+    set jog 0.65
+    track [expr {$xc - $reach}] $xc $y_from
+    via2 $xc $y_from
+    riser $xc $y_from $y_to
+    via2 $xc $y_to
+    track $xc [expr {$xc + $span}] $y_to
+
+    track [expr {$xc + $jog}] [expr {$xc + $reach}] $y_from
+    foreach {x y1 y2} [list [expr {$xc + $jog}] $y_from $y_mid [expr {$xc - $jog}] $y_mid $y_to] {
+        via2 $x $y1
+        riser $x $y1 $y2
+        via2 $x $y2
+    }
+    track [expr {$xc - $jog}] [expr {$xc + $jog}] $y_mid
+    track [expr {$xc - $span}] [expr {$xc - $jog}] $y_to
 }
 
 # device geometry
@@ -240,26 +263,30 @@ proc vt_sense::draw {} {
     set y_sae_pre [expr {$pre_top + 0.32}]
     set y_vvdd_pre [expr {$pre_top - 0.29}]
     set y_side_pre [expr {$pre_top - 0.71}]
-    set y_outb_p [expr {$y_sae_pre + 0.6}]
-    set y_latch_p [expr {$y_outb_p + 0.32 + $latch_p_wf / 2.0}]
-    set y_out_p [expr {$y_latch_p + 0.32 + $latch_p_wf / 2.0}]
-    set y_well [expr {$y_out_p + 0.4}]
-    set y_outb_n [expr {$y_out_p + 0.7}]
-    set y_latch_n [expr {$y_outb_n + 0.275 + $latch_n_wf / 2.0}]
+    set y_p_bottom [expr {$y_sae_pre + 0.6}]
+    set y_latch_p [expr {$y_p_bottom + 0.32 + $latch_p_wf / 2.0}]
+    set y_p_top [expr {$y_latch_p + 0.32 + $latch_p_wf / 2.0}]
+    set y_well [expr {$y_p_top + 0.4}]
+    set y_outb_join [expr {$y_p_top + 0.45}]
+    set y_out_join [expr {$y_outb_join + 0.45}]
+    set y_n_bottom [expr {$y_out_join + 0.45}]
+    set y_latch_n [expr {$y_n_bottom + 0.275 + $latch_n_wf / 2.0}]
     set y_sidep_n [expr {$y_latch_n + 0.4}]
     set y_siden_n [expr {$y_latch_n - 0.4}]
-    set y_out_n [expr {$y_latch_n + 0.275 + $latch_n_wf / 2.0}]
-    set y_vss [expr {$y_out_n + 0.65}]
+    set y_n_top [expr {$y_latch_n + 0.275 + $latch_n_wf / 2.0}]
+    set y_vss [expr {$y_n_top + 0.65}]
     set y_tail [expr {$y_vss + 1.6}]
     set y_sae [expr {$y_tail - 0.275 - $tail_wf / 2.0}]
-    set y_inp [expr {$y_tail + $tail_wf / 2.0 + 0.35}]
-    set y_inn [expr {$y_inp + 0.5}]
-    set y_lower_pad [expr {$y_inn + 0.55}]
+    set y_link [expr {$y_tail + $tail_wf / 2.0 + 0.3}]
+    set y_in_run [expr {$y_link + 0.75}]
+    set y_in_jog [expr {$y_in_run + 0.5}]
+    set y_in_end [expr {$y_in_jog + 0.5}]
+    set y_lower_pad [expr {$y_in_end + 0.55}]
     set y_lower [expr {$y_lower_pad + 0.275 + $pair_wf / 2.0}]
-    set y_tail_bar [expr {$y_lower + $pair_wf / 2.0 + 0.3}]
-    set y_cross_lo [expr {$y_tail_bar + 0.5}]
-    set y_cross_hi [expr {$y_cross_lo + 0.7}]
-    set y_upper [expr {$y_cross_hi + 0.35 + $pair_wf / 2.0}]
+    set y_side_lo [expr {$y_lower + $pair_wf / 2.0 + 0.45}]
+    set y_side_jog [expr {$y_side_lo + 0.5}]
+    set y_side_hi [expr {$y_side_jog + 0.5}]
+    set y_upper [expr {$y_side_hi + 0.45 + $pair_wf / 2.0}]
     set y_upper_pad [expr {$y_upper + $pair_wf / 2.0 + 0.275}]
     set y_top [expr {$y_upper_pad + 0.45}]
 
@@ -277,12 +304,17 @@ proc vt_sense::draw {} {
     set upper_bottom [expr {$y_upper - $pair_wf / 2.0}]
     set lower_top [expr {$y_lower + $pair_wf / 2.0}]
 
-    # tail columns between the rows, joined under the drain crossing
-    foreach j {0 1 3 5 6} {
-        strip [lindex $sx $j] $lower_top $upper_bottom
-        via1 [lindex $sx $j] $y_tail_bar
+    # Tail bars run across the middle of each row, and only the outer columns join the rows, so
+    # that nothing but the drains passes the drain crossing.
+    foreach y [list $y_lower $y_upper] {
+        foreach j {0 1 3 5 6} {
+            via1 [lindex $sx $j] $y
+        }
+        track [lindex $sx 0] [lindex $sx 6] $y
     }
-    track [lindex $sx 0] [lindex $sx 6] $y_tail_bar
+    foreach j {0 6} {
+        strip [lindex $sx $j] $lower_top $upper_bottom
+    }
 
     # dummy gates tied to the tail
     foreach {y_pad y_edge} [list $y_upper_pad [expr {$y_upper + $pair_wf / 2.0}] \
@@ -304,51 +336,43 @@ proc vt_sense::draw {} {
     gate_bar [lrange $gx 3 4] $pair_l $y_upper_pad $x_b
     gate_bar [lrange $gx 1 2] $pair_l $y_lower_pad $x_a
     gate_bar [lrange $gx 3 4] $pair_l $y_lower_pad $x_b
+    set span [expr {$x_b - $xc}]
 
-    # INP: DL, upper left, down the left side, under the lower row to lower right
-    pad_via $x_a $y_upper_pad
-    vbar m2 $x_a $y_upper_pad $y_top 0.26
-    track [expr {$xc - $x_in}] $x_a $y_upper_pad
-    via2 [expr {$xc - $x_in}] $y_upper_pad
-    riser [expr {$xc - $x_in}] $y_inp $y_upper_pad
-    via2 [expr {$xc - $x_in}] $y_inp
-    track [expr {$xc - $x_in}] [expr {$x_b + 0.16}] $y_inp
-    via1 $x_b $y_inp
-    strip $x_b [expr {$y_inp - 0.16}] $y_lower_pad
+    # INP and INN out to their own side and back in under the lower row
+    foreach x [list $x_a $x_b] side {-1 1} {
+        set x_riser [expr {$xc + $side * $x_in}]
+        pad_via $x $y_upper_pad
+        vbar m2 $x $y_upper_pad $y_top 0.26
+        track $x $x_riser $y_upper_pad
+        via2 $x_riser $y_upper_pad
+        riser $x_riser $y_in_run $y_upper_pad
+        via2 $x_riser $y_in_run
+    }
+    crossing $xc $x_in $span $y_in_run $y_in_jog $y_in_end
+    foreach x [list $x_a $x_b] {
+        via1 $x $y_in_end
+        strip $x [expr {$y_in_end - 0.16}] $y_lower_pad
+    }
 
-    # INN: the mirror image, its lower run above that of INP
-    pad_via $x_b $y_upper_pad
-    vbar m2 $x_b $y_upper_pad $y_top 0.26
-    track $x_b [expr {$xc + $x_in}] $y_upper_pad
-    via2 [expr {$xc + $x_in}] $y_upper_pad
-    riser [expr {$xc + $x_in}] $y_inn $y_upper_pad
-    via2 [expr {$xc + $x_in}] $y_inn
-    track [expr {$x_a - 0.16}] [expr {$xc + $x_in}] $y_inn
-    via1 $x_a $y_inn
-    strip $x_a [expr {$y_inn - 0.16}] $y_lower_pad
+    # pair drains, crossing between the rows
+    foreach x [list $x_a $x_b] {
+        strip $x [expr {$y_side_hi - 0.16}] $upper_bottom
+        via1 $x $y_side_hi
+        strip $x $lower_top [expr {$y_side_lo + 0.16}]
+        via1 $x $y_side_lo
+    }
+    crossing $xc $x_side $span $y_side_hi $y_side_jog $y_side_lo
 
-    # pair drains cross between the rows: SIDEP in m2, SIDEN in m3
-    strip $x_a [expr {$y_cross_hi - 0.16}] $upper_bottom
-    strip $x_b [expr {$y_cross_hi - 0.16}] $upper_bottom
-    strip $x_a $lower_top [expr {$y_cross_lo + 0.16}]
-    strip $x_b $lower_top [expr {$y_cross_lo + 0.16}]
-    via1 $x_a $y_cross_hi
-    track [expr {$xc - $x_side}] [expr {$xc + 0.14}] $y_cross_hi
-    vbar m2 $xc $y_cross_lo $y_cross_hi 0.28
-    track [expr {$xc - 0.14}] [expr {$x_b + 0.16}] $y_cross_lo
-    via1 $x_b $y_cross_lo
-    via2 [expr {$xc - $x_side}] $y_cross_hi
-    stack $x_b $y_cross_hi
-    hbar m3 [expr {$xc - 0.15}] [expr {$xc + $x_side + 0.15}] $y_cross_hi 0.3
-    vbar m3 $xc [expr {$y_cross_lo - 0.15}] [expr {$y_cross_hi + 0.15}] 0.3
-    hbar m3 $x_a [expr {$xc + 0.15}] $y_cross_lo 0.3
-    stack $x_a $y_cross_lo
-
-    # tail
+    # Tail, its drain taken out to the second columns of the lower row so that the input
+    # crossing has no tail wire under it.
     nfet $xc $y_tail $tail_wf $tail_l $tail_fingers bottom
     set tx [strips $xc $tail_l $tail_fingers]
     set tail_top [expr {$y_tail + $tail_wf / 2.0}]
-    strip $xc $tail_top [expr {$y_lower - $pair_wf / 2.0}]
+    strip $xc $tail_top [expr {$y_link + 0.13}]
+    hbar m1 [expr {[lindex $sx 1] - 0.085}] [expr {[lindex $sx 5] + 0.085}] $y_link 0.26
+    foreach j {1 5} {
+        vbar m1 [lindex $sx $j] [expr {$y_link - 0.13}] [expr {$y_lower - $pair_wf / 2.0}] 0.17
+    }
     foreach x [list [lindex $tx 0] [lindex $tx 2]] {
         strip $x $y_vss [expr {$y_tail - $tail_wf / 2.0}]
     }
@@ -363,88 +387,72 @@ proc vt_sense::draw {} {
     # substrate rail
     tap_rail psd psc 0 $width $y_vss
 
-    # latch nmos, interdigitated: XNLB XNL XNLB XNL
+    # Each latch row mirrors onto itself with OUT and OUTB exchanged.  The outer devices take
+    # their gates from the top track and the inner ones from the bottom track.
     set island_pitch 1.55
-    set islands {}
-    foreach k {-1.5 -0.5 0.5 1.5} device {XNLB XNL XNLB XNL} {
-        lappend islands [expr {$xc + $k * $island_pitch}] $device
-    }
-    set latch_n_bottom [expr {$y_latch_n - $latch_n_wf / 2.0}]
-    set latch_n_top [expr {$y_latch_n + $latch_n_wf / 2.0}]
-    foreach {x device} $islands {
-        set gx_island [gates $x $latch_n_l 2]
-        set sx_island [strips $x $latch_n_l 2]
-        if {$device eq "XNLB"} {
-            # gate OUT from above, drain OUTB below, source SIDEP
-            nfet $x $y_latch_n $latch_n_wf $latch_n_l 2 top
-            gate_bar $gx_island $latch_n_l $y_out_n
-            pad_via $x $y_out_n
-            strip $x [expr {$y_outb_n - 0.16}] $latch_n_bottom
-            via1 $x $y_outb_n
-            via1 [lindex $sx_island 0] $y_sidep_n
-            via1 [lindex $sx_island 2] $y_sidep_n
-        } else {
-            nfet $x $y_latch_n $latch_n_wf $latch_n_l 2 bottom
-            gate_bar $gx_island $latch_n_l $y_outb_n
-            pad_via $x $y_outb_n
-            strip $x $latch_n_top [expr {$y_out_n + 0.16}]
-            via1 $x $y_out_n
-            via1 [lindex $sx_island 0] $y_siden_n
-            via1 [lindex $sx_island 2] $y_siden_n
+    set latch_rows [list \
+        nfet $island_pitch $latch_n_l $latch_n_wf $y_latch_n $y_n_top $y_n_bottom {XNLB XNL XNLB XNL} \
+        pfet [expr {2 * [pitch $latch_p_l 2]}] $latch_p_l $latch_p_wf $y_latch_p $y_p_top $y_p_bottom {XPLB XPL XPLB XPL}]
+    foreach {kind unit_pitch l wf y y_upper_track y_lower_track devices} $latch_rows {
+        set units {}
+        foreach k {-1.5 -0.5 0.5 1.5} device $devices {
+            set x [expr {$xc + $k * $unit_pitch}]
+            lappend units $x
+            set pads [expr {abs($k) > 1 ? "top" : "bottom"}]
+            $kind $x $y $wf $l 2 $pads
+            if {$pads eq "top"} {
+                set y_gate $y_upper_track
+                set y_drain $y_lower_track
+                strip $x [expr {$y_drain - 0.16}] [expr {$y - $wf / 2.0}]
+            } else {
+                set y_gate $y_lower_track
+                set y_drain $y_upper_track
+                strip $x [expr {$y + $wf / 2.0}] [expr {$y_drain + 0.16}]
+            }
+            gate_bar [gates $x $l 2] $l $y_gate
+            pad_via $x $y_gate
+            via1 $x $y_drain
+            if {$kind eq "nfet"} {
+                set y_source [expr {$device eq "XNLB" ? $y_sidep_n : $y_siden_n}]
+                set sx_unit [strips $x $l 2]
+                via1 [lindex $sx_unit 0] $y_source
+                via1 [lindex $sx_unit 2] $y_source
+            }
+        }
+        # OUT takes the left half of the top track and the right half of the bottom one.  The
+        # halves nearly meet on the axis to screen the joins, which lie at different heights, from
+        # the SIDEP and SIDEN tracks.
+        foreach y_track [list $y_upper_track $y_lower_track] {
+            track [lindex $units 0] [expr {$xc - 0.07}] $y_track
+            track [expr {$xc + 0.07}] [lindex $units 3] $y_track
         }
     }
-    set x_first [lindex $islands 0]
-    set x_last [lindex $islands 6]
-    track $x_first $x_last $y_out_n
-    track $x_first $x_last $y_outb_n
-    set sx_last_a [lindex [strips [lindex $islands 4] $latch_n_l 2] 2]
-    set sx_first_b [lindex [strips [lindex $islands 2] $latch_n_l 2] 0]
-    track [expr {$xc - $x_side}] [expr {$sx_last_a + 0.16}] $y_sidep_n
-    track [expr {$sx_first_b - 0.16}] [expr {$xc + $x_side}] $y_siden_n
 
-    # latch pmos, interdigitated in pairs of fingers around shared VVDD strips
-    set latch_p_dx [pitch $latch_p_l 2]
-    set units {}
-    foreach k {-3 -1 1 3} device {XPLB XPL XPLB XPL} {
-        lappend units [expr {$xc + $k * $latch_p_dx}] $device
-    }
-    set latch_p_bottom [expr {$y_latch_p - $latch_p_wf / 2.0}]
-    set latch_p_top [expr {$y_latch_p + $latch_p_wf / 2.0}]
-    foreach {x device} $units {
-        set gx_unit [gates $x $latch_p_l 2]
-        if {$device eq "XPLB"} {
-            # gate OUT from above, drain OUTB below
-            pfet $x $y_latch_p $latch_p_wf $latch_p_l 2 top
-            gate_bar $gx_unit $latch_p_l $y_out_p
-            pad_via $x $y_out_p
-            strip $x [expr {$y_outb_p - 0.16}] $latch_p_bottom
-            via1 $x $y_outb_p
-        } else {
-            pfet $x $y_latch_p $latch_p_wf $latch_p_l 2 bottom
-            gate_bar $gx_unit $latch_p_l $y_outb_p
-            pad_via $x $y_outb_p
-            strip $x $latch_p_top [expr {$y_out_p + 0.16}]
-            via1 $x $y_out_p
-        }
-    }
-    set px_first [lindex $units 0]
-    set px_last [lindex $units 6]
-    track $px_first $px_last $y_out_p
-    track $px_first $px_last $y_outb_p
+    # SIDEP and SIDEN across the whole nmos row, each ending under the other's riser
+    track [expr {$xc - $x_side}] [expr {$xc + $x_side}] $y_sidep_n
+    track [expr {$xc - $x_side}] [expr {$xc + $x_side}] $y_siden_n
+
+    # latch pmos sources onto the VVDD track
     set sx_latch_p [strips $xc $latch_p_l [expr {2 * $latch_p_fingers}]]
     for {set j 0} {$j < [llength $sx_latch_p]} {incr j 2} {
         via1 [lindex $sx_latch_p $j] $y_latch_p
     }
 
-    # OUT and OUTB risers to the bottom edge
+    # OUT and OUTB risers to the bottom tracks, inner risers between the top tracks, and a join
+    # across the axis for each
     set x_outb [expr {$xc - $x_out}]
     set x_outp [expr {$xc + $x_out}]
-    riser $x_outp 0.15 $y_out_n
-    via2 $x_outp $y_out_n
-    via2 $x_outp $y_out_p
-    riser $x_outb 0.15 $y_outb_n
-    via2 $x_outb $y_outb_n
-    via2 $x_outb $y_outb_p
+    set x_spine [expr {$island_pitch / 2.0}]
+    foreach x [list $x_outb $x_outp] y_join [list $y_outb_join $y_out_join] {
+        riser $x 0.15 $y_n_bottom
+        foreach y [list $y_p_bottom $y_join $y_n_bottom] {via2 $x $y}
+    }
+    foreach x [list [expr {$xc - $x_spine}] [expr {$xc + $x_spine}]] y_join [list $y_out_join $y_outb_join] {
+        riser $x $y_p_top $y_n_top
+        foreach y [list $y_p_top $y_join $y_n_top] {via2 $x $y}
+    }
+    track [expr {$xc - $x_spine}] $x_outp $y_out_join
+    track $x_outb [expr {$xc + $x_spine}] $y_outb_join
 
     # precharges: XPRB, XPSB and XPS, XPR, tops aligned
     set x_prb [expr {$xc - 1.27}]
@@ -470,9 +478,8 @@ proc vt_sense::draw {} {
 
     # SIDEP and SIDEN down the sides
     foreach x [list [expr {$xc - $x_side}] [expr {$xc + $x_side}]] y_latch [list $y_sidep_n $y_siden_n] {
-        riser $x $y_side_pre $y_cross_hi
-        via2 $x $y_latch
-        via2 $x $y_side_pre
+        riser $x $y_side_pre $y_side_hi
+        foreach y [list $y_side_hi $y_latch $y_side_pre] {via2 $x $y}
     }
 
     # detector
