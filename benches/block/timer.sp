@@ -382,9 +382,11 @@ xiso IDLE VSS VSS VSS VDD VDD idle_iso sky130_fd_sc_hd__lpflow_inputiso1p_1
 .ic v(xrl10.Q)={vdd} v(xrl10.QB)=0 v(xrl11.Q)={vdd} v(xrl11.QB)=0 v(xrl12.Q)={vdd} v(xrl12.QB)=0 v(xrl13.Q)={vdd} v(xrl13.QB)=0
 .ic v(xrl14.Q)={vdd} v(xrl14.QB)=0
 
+* the default truncation tolerance took 50 to 80 ps steps across edges of about 50 ps, so it is tightened
+.option trtol=1
 .tran 0.1n 85n
 .save v(VDD) v(GCLK) v(PRST) v(WEQ) v(DET) v(RBL) v(RWL) v(WL0) v(WL15) v(WLEN) v(SAE) v(WEN) v(LAT) v(IDLE) v(PRE_B)
-.save v(DL) v(DLB) v(BL3) v(BLB3) v(OUT) v(OUTB) v(xc0_3.Q) v(xc0_3.QB) v(xc15_3.Q) v(xc15_3.QB) v(rdl)
+.save v(DL) v(DLB) v(BL3) v(BLB3) v(BLB0) v(BLB1) v(BLB2) v(OUT) v(OUTB) v(xc0_3.Q) v(xc0_3.QB) v(xc15_3.Q) v(xc15_3.QB) v(rdl)
 .save v(WL1) v(WL2) v(WL3) v(WL4) v(WL5) v(WL6) v(WL7) v(WL8) v(WL9) v(WL10) v(WL11) v(WL12) v(WL13) v(WL14)
 .save v(PL0) v(PL3) v(PH0) v(PH3) v(RA2)
 
@@ -419,6 +421,7 @@ meas tran tout0 when v(OUT)=$&half fall=1 td=25n > /dev/null
 meas tran tlat0 when v(LAT)=$&half rise=1 td=25n > /dev/null
 meas tran out0 find v(OUT) when v(LAT)=$&half fall=1 td=25n > /dev/null
 meas tran outb0 find v(OUTB) when v(LAT)=$&half fall=1 td=25n > /dev/null
+meas tran twlend0 when v(WL0)=$&half fall=1 td=25n > /dev/null
 meas tran dvtrip15 find dvdl when v(DET)=$&half rise=1 td=65n > /dev/null
 meas tran dvsae15 find dvdl when v(SAE)=$&half rise=1 td=65n > /dev/null
 meas tran tsae15 when v(SAE)=$&half rise=1 td=65n > /dev/null
@@ -427,6 +430,15 @@ meas tran tout15 when v(OUT)=$&half fall=1 td=65n > /dev/null
 meas tran tlat15 when v(LAT)=$&half rise=1 td=65n > /dev/null
 meas tran out15 find v(OUT) when v(LAT)=$&half fall=1 td=65n > /dev/null
 meas tran outb15 find v(OUTB) when v(LAT)=$&half fall=1 td=65n > /dev/null
+meas tran twlend15 when v(WL15)=$&half fall=1 td=65n > /dev/null
+
+* half-selected bitlines of the read row: columns 0 to 2 hold 1, so BLB falls
+meas tran half0_0 min v(BLB0) from=25n to=45n > /dev/null
+meas tran half0_1 min v(BLB1) from=25n to=45n > /dev/null
+meas tran half0_2 min v(BLB2) from=25n to=45n > /dev/null
+meas tran half15_0 min v(BLB0) from=65n to=85n > /dev/null
+meas tran half15_1 min v(BLB1) from=65n to=85n > /dev/null
+meas tran half15_2 min v(BLB2) from=65n to=85n > /dev/null
 * write flip time and wordline extension, row 15
 meas tran twlw15 when v(WL15)=$&half rise=1 td=45n > /dev/null
 meas tran twlf15 when v(WL15)=$&half fall=1 td=45n > /dev/null
@@ -462,6 +474,9 @@ let t_idle_ns = max(max(tidle0 - tclk0, tidle1 - tclk1), max(tidle2 - tclk2, tid
 let t_wl_ns = max(twl0 - tclk1, twl15 - tclk3) * 1e9
 let t_trip_sae_ns = max(tsae0 - tdet1, tsae15 - tdet3) * 1e9
 let t_rep_ns = max(tdet1 - twl0, tdet3 - twl15) * 1e9
+let untracked_share = max((tsae0 - tdet1) / (tdet1 - twl0), (tsae15 - tdet3) / (tdet3 - twl15))
+let t_det_wl_ns = max(twlend0 - tdet1, twlend15 - tdet3) * 1e9
+let bl_half_min_mv = min(min(min(half0_0, half0_1), min(half0_2, half15_0)), min(half15_1, half15_2)) * 1000
 let t_lat_margin_ns = min(tlat0 - tout0, tlat15 - tout15) * 1e9
 let t_dec_margin_ns = (twlen2 - max(max(tpl3, tph3), max(tpl0, tph0))) * 1e9
 let t_clk_q_ns = (tra2 - tclk2) * 1e9
@@ -484,6 +499,9 @@ print t_idle_ns
 print t_wl_ns
 print t_trip_sae_ns
 print t_rep_ns
+print untracked_share
+print t_det_wl_ns
+print bl_half_min_mv
 print t_lat_margin_ns
 print t_clk_q_ns
 print t_dec_margin_ns
