@@ -79,9 +79,9 @@ XK6P TAPP NTAPL VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 XK7N NTAPP TAPP VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XK7P NTAPP TAPP VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* read qualifier, minimum gates settled before the trip
-XRDN RD WEQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRDP RD WEQ VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* read qualifier, settled before the trip, at twice minimum for the wordline enable stack that RD also gates
+XRDN RD WEQ VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRDP RD WEQ VVDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XQN1 RDA_B ACC Q1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.105 pd=2.26 ps=1.09
 XQN2 Q1 RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.105 as=0.2436 pd=1.09 ps=2.26
 XQP1 RDA_B ACC VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1806 as=0.2436 pd=1.27 ps=2.26
@@ -92,17 +92,19 @@ XSQN1 SEN_B RDA R1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.105 
 XSQN2 R1 NTAPP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.105 as=0.2436 pd=1.09 ps=2.26
 XSQP1 SEN_B RDA VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1806 as=0.2436 pd=1.27 ps=2.26
 XSQP2 SEN_B NTAPP VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1806 as=0.2436 pd=1.27 ps=2.26
-XSQIN SEN SEN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSQIP SEN SEN_B VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSQIN SEN SEN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSQIP SEN SEN_B VVDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* sense enable, two stages of fanout four from DET into four sense amplifiers and their wire
-* this delay is not tracked by the replica, so it is kept as short as the load allows
-XSN1 SAE_B DET SX VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.3125 pd=5.58 ps=2.75
-XSN2 SX SEN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.3125 as=0.725 pd=2.75 ps=5.58
-XSP1 SAE_B DET VVDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.43 as=0.58 pd=2.43 ps=4.58
-XSP2 SAE_B SEN VVDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.43 as=0.58 pd=2.43 ps=4.58
-XSDN SAE SAE_B VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSDP SAE SAE_B VVDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* sense enable, a nand2 and driver skewed for the rising edge into four sense amplifiers and their wire
+* the trip to SAE is not tracked by the replica, so the large first stage loads DET instead, whose delay is
+* part of the replica delay
+* SEN settles long before the trip, so its device is twice as wide as DET's
+XSN1 SAE_B DET SX VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=2 pd=32.58 ps=16.25
+XSN2 SX SEN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 ad=4 as=9.28 pd=32.25 ps=64.58
+XSP1 SAE_B DET VVDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP2 SAE_B SEN VVDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSDN SAE SAE_B VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSDP SAE SAE_B VVDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * latch pulse, nand3 at three times minimum
 XLN1 LAT_B TAPS L1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.1575 pd=3.1 ps=1.51
@@ -134,7 +136,7 @@ XW5Q W5D VVDD VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1806 as=0.2436
 XW6N ADEL W5D VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XW6P ADEL W5D VVDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* wordline stop, at the trip on a read and at TAPL on a write, pmos stack at four times minimum
+* wordline stop, held by the trip latch on a read and at TAPL on a write, pmos stack at four times minimum
 XGN1 GO TRIP G5 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.105 pd=2.26 ps=1.09
 XGN2 G5 RD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.105 as=0.2436 pd=1.09 ps=2.26
 XGN3 GO TAPL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -151,8 +153,16 @@ XEP2 WLEN_B GO VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1806 as=0.243
 XEP3 WLEN_B ADEL VVDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1806 as=0.2436 pd=1.27 ps=2.26
 
 * wordline enable driver, 17 nand3 inputs and the decoder wire
+* on a read DET pulls WLEN low itself, because the five stages through the trip latch and GO let the
+* bitlines of the row reach VSS
+* GO keeps WLEN low once RBL is restored and DET falls
+* 6 um pull-ups, because WLEN rises through two of them in series
 XEDN WLEN WLEN_B VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XEDP WLEN WLEN_B VVDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XEDN2 WLEN DET W1 VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=1 pd=16.58 ps=8.25
+XEDN3 W1 RD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=1.25 as=2.9 pd=10.25 ps=20.58
+XEDP W2 WLEN_B VVDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=0.75 as=1.74 pd=6.25 ps=12.58
+XEDP2 WLEN DET W2 VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.29 as=0.75 pd=3.85 ps=6.25
+XEDP3 WLEN RD W2 VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.29 as=0.75 pd=3.85 ps=6.25
 
 * write enable, nand2 at twice minimum
 XVN1 WEN_B WLEN V1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.105 pd=2.26 ps=1.09

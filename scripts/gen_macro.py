@@ -5,7 +5,7 @@ import argparse
 from pathlib import Path
 
 ROWS, COLUMNS, BITS = 16, 16, 4
-REPLICA_ACTIVE = 2
+REPLICA_ACTIVE = 10
 
 # estimated wire loads, fF
 WIRE = {"bitline": 5, "wordline": 8, "dataline": 4, "predecode": 5, "select": 8,

@@ -295,17 +295,17 @@ cw_wsel2 WSEL2 0 8f
 cw_rsel3 RSEL_B3 0 8f
 cw_wsel3 WSEL3 0 8f
 
-* replica column, 2 active cells
+* replica column, 10 active cells, as REPLICA_ACTIVE in scripts/gen_macro.py
 xrc0 RBL RWL VDD VSS vt_rbitcell
 xrc1 RBL RWL VDD VSS vt_rbitcell
-xrc2 RBL VSS VDD VSS vt_rbitcell
-xrc3 RBL VSS VDD VSS vt_rbitcell
-xrc4 RBL VSS VDD VSS vt_rbitcell
-xrc5 RBL VSS VDD VSS vt_rbitcell
-xrc6 RBL VSS VDD VSS vt_rbitcell
-xrc7 RBL VSS VDD VSS vt_rbitcell
-xrc8 RBL VSS VDD VSS vt_rbitcell
-xrc9 RBL VSS VDD VSS vt_rbitcell
+xrc2 RBL RWL VDD VSS vt_rbitcell
+xrc3 RBL RWL VDD VSS vt_rbitcell
+xrc4 RBL RWL VDD VSS vt_rbitcell
+xrc5 RBL RWL VDD VSS vt_rbitcell
+xrc6 RBL RWL VDD VSS vt_rbitcell
+xrc7 RBL RWL VDD VSS vt_rbitcell
+xrc8 RBL RWL VDD VSS vt_rbitcell
+xrc9 RBL RWL VDD VSS vt_rbitcell
 xrc10 RBL VSS VDD VSS vt_rbitcell
 xrc11 RBL VSS VDD VSS vt_rbitcell
 xrc12 RBL VSS VDD VSS vt_rbitcell
