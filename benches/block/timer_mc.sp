@@ -1,0 +1,432 @@
+vantram timer mismatch bench: reads of rows 0 and 15 through the replica-timed sense path
+.include cells/vt_bitcell.spice
+.include cells/vt_precharge.spice
+.include cells/vt_colmux.spice
+.include cells/vt_coldec.spice
+.include cells/vt_wdrv.spice
+.include cells/vt_sa.spice
+.include cells/vt_rbitcell.spice
+.include cells/vt_predec.spice
+.include cells/vt_wldrv.spice
+.include cells/vt_detector.spice
+.include cells/vt_timer.spice
+
+* supplies, with VVDD fed like VDD because this bench has no header
+vsupply supply 0 {vdd}
+rvdd supply VDD 1
+rvvdd supply VVDD 1
+vground VSS 0 0
+vbench bench 0 {vdd}
+
+* clock and reset, period 20 ns
+vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+vprst prst_src 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
+xbclk clk_src 0 0 bench bench GCLK sky130_fd_sc_hd__buf_2
+xbprst prst_src 0 0 bench bench PRST sky130_fd_sc_hd__buf_2
+
+* address, changed 5 ns ahead of the second read, and write enable held low
+va0 a0_src 0 pwl(0 {vdd})
+va1 a1_src 0 pwl(0 {vdd})
+va2 a2_src 0 pwl(0 0 20n 0 20.1n {vdd})
+va3 a3_src 0 pwl(0 0 20n 0 20.1n {vdd})
+va4 a4_src 0 pwl(0 0 20n 0 20.1n {vdd})
+va5 a5_src 0 pwl(0 0 20n 0 20.1n {vdd})
+vwe we_src 0 0
+vd d_src 0 0
+xba0 a0_src 0 0 bench bench a0_pin sky130_fd_sc_hd__buf_2
+xba1 a1_src 0 0 bench bench a1_pin sky130_fd_sc_hd__buf_2
+xba2 a2_src 0 0 bench bench a2_pin sky130_fd_sc_hd__buf_2
+xba3 a3_src 0 0 bench bench a3_pin sky130_fd_sc_hd__buf_2
+xba4 a4_src 0 0 bench bench a4_pin sky130_fd_sc_hd__buf_2
+xba5 a5_src 0 0 bench bench a5_pin sky130_fd_sc_hd__buf_2
+xbwe we_src 0 0 bench bench we_pin sky130_fd_sc_hd__buf_2
+xbd d_src 0 0 bench bench d_pin sky130_fd_sc_hd__buf_2
+
+* input registers on GCLK, kit flip-flops standing in for vt_dff
+xra0 GCLK a0_pin VSS VSS VDD VVDD RA0 sky130_fd_sc_hd__dfxtp_1
+xra1 GCLK a1_pin VSS VSS VDD VVDD RA1 sky130_fd_sc_hd__dfxtp_1
+xra2 GCLK a2_pin VSS VSS VDD VVDD RA2 sky130_fd_sc_hd__dfxtp_1
+xra3 GCLK a3_pin VSS VSS VDD VVDD RA3 sky130_fd_sc_hd__dfxtp_1
+xra4 GCLK a4_pin VSS VSS VDD VVDD RA4 sky130_fd_sc_hd__dfxtp_1
+xra5 GCLK a5_pin VSS VSS VDD VVDD RA5 sky130_fd_sc_hd__dfxtp_1
+xrwe GCLK we_pin VSS VSS VDD VVDD WEQ sky130_fd_sc_hd__dfxtp_1
+xrd0 GCLK d_pin VSS VSS VDD VVDD RD0 sky130_fd_sc_hd__dfxtp_1
+
+* row decode
+xpdl RA3 RA2 PL0 PL1 PL2 PL3 VVDD VDD VSS vt_predec
+xpdh RA5 RA4 PH0 PH1 PH2 PH3 VVDD VDD VSS vt_predec
+cpl0 PL0 0 5f
+cph0 PH0 0 5f
+cpl1 PL1 0 5f
+cph1 PH1 0 5f
+cpl2 PL2 0 5f
+cph2 PH2 0 5f
+cpl3 PL3 0 5f
+cph3 PH3 0 5f
+xwd0 PL0 PH0 WLEN WL0 VVDD VDD VSS vt_wldrv
+xwd1 PL1 PH0 WLEN WL1 VVDD VDD VSS vt_wldrv
+xwd2 PL2 PH0 WLEN WL2 VVDD VDD VSS vt_wldrv
+xwd3 PL3 PH0 WLEN WL3 VVDD VDD VSS vt_wldrv
+xwd4 PL0 PH1 WLEN WL4 VVDD VDD VSS vt_wldrv
+xwd5 PL1 PH1 WLEN WL5 VVDD VDD VSS vt_wldrv
+xwd6 PL2 PH1 WLEN WL6 VVDD VDD VSS vt_wldrv
+xwd7 PL3 PH1 WLEN WL7 VVDD VDD VSS vt_wldrv
+xwd8 PL0 PH2 WLEN WL8 VVDD VDD VSS vt_wldrv
+xwd9 PL1 PH2 WLEN WL9 VVDD VDD VSS vt_wldrv
+xwd10 PL2 PH2 WLEN WL10 VVDD VDD VSS vt_wldrv
+xwd11 PL3 PH2 WLEN WL11 VVDD VDD VSS vt_wldrv
+xwd12 PL0 PH3 WLEN WL12 VVDD VDD VSS vt_wldrv
+xwd13 PL1 PH3 WLEN WL13 VVDD VDD VSS vt_wldrv
+xwd14 PL2 PH3 WLEN WL14 VVDD VDD VSS vt_wldrv
+xwd15 PL3 PH3 WLEN WL15 VVDD VDD VSS vt_wldrv
+
+* wordline wire, and the 13 cells of the other bits and the replica column on each row
+* rows 1 to 14 never rise here, so their 26 pass-gate gates are lumped at about 0.7 fF each
+cwl0 WL0 0 8f
+cwl1 WL1 0 8f
+cwl2 WL2 0 8f
+cwl3 WL3 0 8f
+cwl4 WL4 0 8f
+cwl5 WL5 0 8f
+cwl6 WL6 0 8f
+cwl7 WL7 0 8f
+cwl8 WL8 0 8f
+cwl9 WL9 0 8f
+cwl10 WL10 0 8f
+cwl11 WL11 0 8f
+cwl12 WL12 0 8f
+cwl13 WL13 0 8f
+cwl14 WL14 0 8f
+cwl15 WL15 0 8f
+xhs0_0 VVDD VVDD WL0 VDD VSS vt_bitcell
+xhs0_1 VVDD VVDD WL0 VDD VSS vt_bitcell
+xhs0_2 VVDD VVDD WL0 VDD VSS vt_bitcell
+xhs0_3 VVDD VVDD WL0 VDD VSS vt_bitcell
+xhs0_4 VVDD VVDD WL0 VDD VSS vt_bitcell
+xhs0_5 VVDD VVDD WL0 VDD VSS vt_bitcell
+xhs0_6 VVDD VVDD WL0 VDD VSS vt_bitcell
+xhs0_7 VVDD VVDD WL0 VDD VSS vt_bitcell
+xhs0_8 VVDD VVDD WL0 VDD VSS vt_bitcell
+xhs0_9 VVDD VVDD WL0 VDD VSS vt_bitcell
+xhs0_10 VVDD VVDD WL0 VDD VSS vt_bitcell
+xhs0_11 VVDD VVDD WL0 VDD VSS vt_bitcell
+xhs0_12 VVDD VVDD WL0 VDD VSS vt_bitcell
+xhs15_0 VVDD VVDD WL15 VDD VSS vt_bitcell
+xhs15_1 VVDD VVDD WL15 VDD VSS vt_bitcell
+xhs15_2 VVDD VVDD WL15 VDD VSS vt_bitcell
+xhs15_3 VVDD VVDD WL15 VDD VSS vt_bitcell
+xhs15_4 VVDD VVDD WL15 VDD VSS vt_bitcell
+xhs15_5 VVDD VVDD WL15 VDD VSS vt_bitcell
+xhs15_6 VVDD VVDD WL15 VDD VSS vt_bitcell
+xhs15_7 VVDD VVDD WL15 VDD VSS vt_bitcell
+xhs15_8 VVDD VVDD WL15 VDD VSS vt_bitcell
+xhs15_9 VVDD VVDD WL15 VDD VSS vt_bitcell
+xhs15_10 VVDD VVDD WL15 VDD VSS vt_bitcell
+xhs15_11 VVDD VVDD WL15 VDD VSS vt_bitcell
+xhs15_12 VVDD VVDD WL15 VDD VSS vt_bitcell
+cwg1 WL1 0 {pg_load}
+cwg2 WL2 0 {pg_load}
+cwg3 WL3 0 {pg_load}
+cwg4 WL4 0 {pg_load}
+cwg5 WL5 0 {pg_load}
+cwg6 WL6 0 {pg_load}
+cwg7 WL7 0 {pg_load}
+cwg8 WL8 0 {pg_load}
+cwg9 WL9 0 {pg_load}
+cwg10 WL10 0 {pg_load}
+cwg11 WL11 0 {pg_load}
+cwg12 WL12 0 {pg_load}
+cwg13 WL13 0 {pg_load}
+cwg14 WL14 0 {pg_load}
+.param pg_load=18f
+
+* array of bit 0, 4 columns by 16 rows
+xc0_0 BL0 BLB0 WL0 VDD VSS vt_bitcell
+xc1_0 BL0 BLB0 WL1 VDD VSS vt_bitcell
+xc2_0 BL0 BLB0 WL2 VDD VSS vt_bitcell
+xc3_0 BL0 BLB0 WL3 VDD VSS vt_bitcell
+xc4_0 BL0 BLB0 WL4 VDD VSS vt_bitcell
+xc5_0 BL0 BLB0 WL5 VDD VSS vt_bitcell
+xc6_0 BL0 BLB0 WL6 VDD VSS vt_bitcell
+xc7_0 BL0 BLB0 WL7 VDD VSS vt_bitcell
+xc8_0 BL0 BLB0 WL8 VDD VSS vt_bitcell
+xc9_0 BL0 BLB0 WL9 VDD VSS vt_bitcell
+xc10_0 BL0 BLB0 WL10 VDD VSS vt_bitcell
+xc11_0 BL0 BLB0 WL11 VDD VSS vt_bitcell
+xc12_0 BL0 BLB0 WL12 VDD VSS vt_bitcell
+xc13_0 BL0 BLB0 WL13 VDD VSS vt_bitcell
+xc14_0 BL0 BLB0 WL14 VDD VSS vt_bitcell
+xc15_0 BL0 BLB0 WL15 VDD VSS vt_bitcell
+xc0_1 BL1 BLB1 WL0 VDD VSS vt_bitcell
+xc1_1 BL1 BLB1 WL1 VDD VSS vt_bitcell
+xc2_1 BL1 BLB1 WL2 VDD VSS vt_bitcell
+xc3_1 BL1 BLB1 WL3 VDD VSS vt_bitcell
+xc4_1 BL1 BLB1 WL4 VDD VSS vt_bitcell
+xc5_1 BL1 BLB1 WL5 VDD VSS vt_bitcell
+xc6_1 BL1 BLB1 WL6 VDD VSS vt_bitcell
+xc7_1 BL1 BLB1 WL7 VDD VSS vt_bitcell
+xc8_1 BL1 BLB1 WL8 VDD VSS vt_bitcell
+xc9_1 BL1 BLB1 WL9 VDD VSS vt_bitcell
+xc10_1 BL1 BLB1 WL10 VDD VSS vt_bitcell
+xc11_1 BL1 BLB1 WL11 VDD VSS vt_bitcell
+xc12_1 BL1 BLB1 WL12 VDD VSS vt_bitcell
+xc13_1 BL1 BLB1 WL13 VDD VSS vt_bitcell
+xc14_1 BL1 BLB1 WL14 VDD VSS vt_bitcell
+xc15_1 BL1 BLB1 WL15 VDD VSS vt_bitcell
+xc0_2 BL2 BLB2 WL0 VDD VSS vt_bitcell
+xc1_2 BL2 BLB2 WL1 VDD VSS vt_bitcell
+xc2_2 BL2 BLB2 WL2 VDD VSS vt_bitcell
+xc3_2 BL2 BLB2 WL3 VDD VSS vt_bitcell
+xc4_2 BL2 BLB2 WL4 VDD VSS vt_bitcell
+xc5_2 BL2 BLB2 WL5 VDD VSS vt_bitcell
+xc6_2 BL2 BLB2 WL6 VDD VSS vt_bitcell
+xc7_2 BL2 BLB2 WL7 VDD VSS vt_bitcell
+xc8_2 BL2 BLB2 WL8 VDD VSS vt_bitcell
+xc9_2 BL2 BLB2 WL9 VDD VSS vt_bitcell
+xc10_2 BL2 BLB2 WL10 VDD VSS vt_bitcell
+xc11_2 BL2 BLB2 WL11 VDD VSS vt_bitcell
+xc12_2 BL2 BLB2 WL12 VDD VSS vt_bitcell
+xc13_2 BL2 BLB2 WL13 VDD VSS vt_bitcell
+xc14_2 BL2 BLB2 WL14 VDD VSS vt_bitcell
+xc15_2 BL2 BLB2 WL15 VDD VSS vt_bitcell
+xc0_3 BL3 BLB3 WL0 VDD VSS vt_bitcell
+xc1_3 BL3 BLB3 WL1 VDD VSS vt_bitcell
+xc2_3 BL3 BLB3 WL2 VDD VSS vt_bitcell
+xc3_3 BL3 BLB3 WL3 VDD VSS vt_bitcell
+xc4_3 BL3 BLB3 WL4 VDD VSS vt_bitcell
+xc5_3 BL3 BLB3 WL5 VDD VSS vt_bitcell
+xc6_3 BL3 BLB3 WL6 VDD VSS vt_bitcell
+xc7_3 BL3 BLB3 WL7 VDD VSS vt_bitcell
+xc8_3 BL3 BLB3 WL8 VDD VSS vt_bitcell
+xc9_3 BL3 BLB3 WL9 VDD VSS vt_bitcell
+xc10_3 BL3 BLB3 WL10 VDD VSS vt_bitcell
+xc11_3 BL3 BLB3 WL11 VDD VSS vt_bitcell
+xc12_3 BL3 BLB3 WL12 VDD VSS vt_bitcell
+xc13_3 BL3 BLB3 WL13 VDD VSS vt_bitcell
+xc14_3 BL3 BLB3 WL14 VDD VSS vt_bitcell
+xc15_3 BL3 BLB3 WL15 VDD VSS vt_bitcell
+cbl0 BL0 0 5f
+cblb0 BLB0 0 5f
+xpc0 PRE_B BL0 BLB0 VVDD VDD vt_precharge
+cbl1 BL1 0 5f
+cblb1 BLB1 0 5f
+xpc1 PRE_B BL1 BLB1 VVDD VDD vt_precharge
+cbl2 BL2 0 5f
+cblb2 BLB2 0 5f
+xpc2 PRE_B BL2 BLB2 VVDD VDD vt_precharge
+cbl3 BL3 0 5f
+cblb3 BLB3 0 5f
+xpc3 PRE_B BL3 BLB3 VVDD VDD vt_precharge
+
+* column path of bit 0
+xcd RA1 RA0 WEQ RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 WSEL0 WSEL1 WSEL2 WSEL3 VVDD VDD VSS vt_coldec
+xmux BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 WSEL0 WSEL1 WSEL2 WSEL3 PRE_B DL DLB VVDD VDD VSS vt_colmux
+cdl DL 0 4f
+cdlb DLB 0 4f
+xwdrv RD0 WEN DL DLB VVDD VDD VSS vt_wdrv
+xsa DL DLB SAE OUT OUTB VVDD VDD VSS vt_sa
+
+* bits 1 to 3 as loads on the shared controls, bitlines as estimated caps
+xpc1_0 PRE_B bl1_0 blb1_0 VVDD VDD vt_precharge
+cbl1_0 bl1_0 0 8f
+cblb1_0 blb1_0 0 8f
+xpc1_1 PRE_B bl1_1 blb1_1 VVDD VDD vt_precharge
+cbl1_1 bl1_1 0 8f
+cblb1_1 blb1_1 0 8f
+xpc1_2 PRE_B bl1_2 blb1_2 VVDD VDD vt_precharge
+cbl1_2 bl1_2 0 8f
+cblb1_2 blb1_2 0 8f
+xpc1_3 PRE_B bl1_3 blb1_3 VVDD VDD vt_precharge
+cbl1_3 bl1_3 0 8f
+cblb1_3 blb1_3 0 8f
+xmux1 bl1_0 bl1_1 bl1_2 bl1_3 blb1_0 blb1_1 blb1_2 blb1_3 RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 WSEL0 WSEL1 WSEL2 WSEL3 PRE_B dl1 dlb1 VVDD VDD VSS vt_colmux
+cdl1 dl1 0 4f
+cdlb1 dlb1 0 4f
+xwdrv1 RD0 WEN dl1 dlb1 VVDD VDD VSS vt_wdrv
+xsa1 dl1 dlb1 SAE out1 outb1 VVDD VDD VSS vt_sa
+xpc2_0 PRE_B bl2_0 blb2_0 VVDD VDD vt_precharge
+cbl2_0 bl2_0 0 8f
+cblb2_0 blb2_0 0 8f
+xpc2_1 PRE_B bl2_1 blb2_1 VVDD VDD vt_precharge
+cbl2_1 bl2_1 0 8f
+cblb2_1 blb2_1 0 8f
+xpc2_2 PRE_B bl2_2 blb2_2 VVDD VDD vt_precharge
+cbl2_2 bl2_2 0 8f
+cblb2_2 blb2_2 0 8f
+xpc2_3 PRE_B bl2_3 blb2_3 VVDD VDD vt_precharge
+cbl2_3 bl2_3 0 8f
+cblb2_3 blb2_3 0 8f
+xmux2 bl2_0 bl2_1 bl2_2 bl2_3 blb2_0 blb2_1 blb2_2 blb2_3 RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 WSEL0 WSEL1 WSEL2 WSEL3 PRE_B dl2 dlb2 VVDD VDD VSS vt_colmux
+cdl2 dl2 0 4f
+cdlb2 dlb2 0 4f
+xwdrv2 RD0 WEN dl2 dlb2 VVDD VDD VSS vt_wdrv
+xsa2 dl2 dlb2 SAE out2 outb2 VVDD VDD VSS vt_sa
+xpc3_0 PRE_B bl3_0 blb3_0 VVDD VDD vt_precharge
+cbl3_0 bl3_0 0 8f
+cblb3_0 blb3_0 0 8f
+xpc3_1 PRE_B bl3_1 blb3_1 VVDD VDD vt_precharge
+cbl3_1 bl3_1 0 8f
+cblb3_1 blb3_1 0 8f
+xpc3_2 PRE_B bl3_2 blb3_2 VVDD VDD vt_precharge
+cbl3_2 bl3_2 0 8f
+cblb3_2 blb3_2 0 8f
+xpc3_3 PRE_B bl3_3 blb3_3 VVDD VDD vt_precharge
+cbl3_3 bl3_3 0 8f
+cblb3_3 blb3_3 0 8f
+xmux3 bl3_0 bl3_1 bl3_2 bl3_3 blb3_0 blb3_1 blb3_2 blb3_3 RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 WSEL0 WSEL1 WSEL2 WSEL3 PRE_B dl3 dlb3 VVDD VDD VSS vt_colmux
+cdl3 dl3 0 4f
+cdlb3 dlb3 0 4f
+xwdrv3 RD0 WEN dl3 dlb3 VVDD VDD VSS vt_wdrv
+xsa3 dl3 dlb3 SAE out3 outb3 VVDD VDD VSS vt_sa
+
+* control wires across the four bits
+cw_pre_b PRE_B 0 20f
+cw_sae SAE 0 15f
+cw_wlen WLEN 0 10f
+cw_wen WEN 0 10f
+cw_lat LAT 0 10f
+cw_det DET 0 10f
+cw_rsel0 RSEL_B0 0 8f
+cw_wsel0 WSEL0 0 8f
+cw_rsel1 RSEL_B1 0 8f
+cw_wsel1 WSEL1 0 8f
+cw_rsel2 RSEL_B2 0 8f
+cw_wsel2 WSEL2 0 8f
+cw_rsel3 RSEL_B3 0 8f
+cw_wsel3 WSEL3 0 8f
+
+* replica column, 10 active cells, as REPLICA_ACTIVE in scripts/gen_macro.py
+xrc0 RBL RWL VDD VSS vt_rbitcell
+xrc1 RBL RWL VDD VSS vt_rbitcell
+xrc2 RBL RWL VDD VSS vt_rbitcell
+xrc3 RBL RWL VDD VSS vt_rbitcell
+xrc4 RBL RWL VDD VSS vt_rbitcell
+xrc5 RBL RWL VDD VSS vt_rbitcell
+xrc6 RBL RWL VDD VSS vt_rbitcell
+xrc7 RBL RWL VDD VSS vt_rbitcell
+xrc8 RBL RWL VDD VSS vt_rbitcell
+xrc9 RBL RWL VDD VSS vt_rbitcell
+xrc10 RBL VSS VDD VSS vt_rbitcell
+xrc11 RBL VSS VDD VSS vt_rbitcell
+xrc12 RBL VSS VDD VSS vt_rbitcell
+xrc13 RBL VSS VDD VSS vt_rbitcell
+xrc14 RBL VSS VDD VSS vt_rbitcell
+xrc15 RBL VSS VDD VSS vt_rbitcell
+crbl RBL 0 5f
+xrwd VVDD VVDD WLEN RWL VVDD VDD VSS vt_wldrv
+crwl RWL 0 8f
+xrl0 VVDD VVDD RWL VDD VSS vt_bitcell
+xrl1 VVDD VVDD RWL VDD VSS vt_bitcell
+xrl2 VVDD VVDD RWL VDD VSS vt_bitcell
+xrl3 VVDD VVDD RWL VDD VSS vt_bitcell
+xrl4 VVDD VVDD RWL VDD VSS vt_bitcell
+xrl5 VVDD VVDD RWL VDD VSS vt_bitcell
+xrl6 VVDD VVDD RWL VDD VSS vt_bitcell
+xrl7 VVDD VVDD RWL VDD VSS vt_bitcell
+xrl8 VVDD VVDD RWL VDD VSS vt_bitcell
+xrl9 VVDD VVDD RWL VDD VSS vt_bitcell
+xrl10 VVDD VVDD RWL VDD VSS vt_bitcell
+xrl11 VVDD VVDD RWL VDD VSS vt_bitcell
+xrl12 VVDD VVDD RWL VDD VSS vt_bitcell
+xrl13 VVDD VVDD RWL VDD VSS vt_bitcell
+xrl14 VVDD VVDD RWL VDD VSS vt_bitcell
+
+* replica sense path: the same mux, data line, write driver and sense amplifier input as bit 0
+xrmux RBL VVDD VVDD VVDD VVDD VVDD VVDD VVDD VSS VVDD VVDD VVDD VSS VSS VSS VSS PRE_B rdl rdlb VVDD VDD VSS vt_colmux
+crdl rdl 0 4f
+crdlb rdlb 0 4f
+xrwdrv VSS VSS rdl rdlb VVDD VDD VSS vt_wdrv
+xrsa rdl rdlb VSS rout routb VVDD VDD VSS vt_sa
+
+* detector and timer
+xdet RBL PRE_B DET VVDD VDD VSS vt_detector
+xtim GCLK WEQ DET PRST PRE_B WLEN SAE WEN LAT IDLE VVDD VDD VSS vt_timer
+
+* next stages: kit latches standing in for vt_dout on LAT and the sense outputs, the isolation gate on IDLE
+xlat0 OUT LAT VSS VSS VDD VVDD lq0 sky130_fd_sc_hd__dlxtp_1
+xlatb0 OUTB VSS VSS VDD VVDD lqb0 sky130_fd_sc_hd__inv_1
+xlat1 out1 LAT VSS VSS VDD VVDD lq1 sky130_fd_sc_hd__dlxtp_1
+xlatb1 outb1 VSS VSS VDD VVDD lqb1 sky130_fd_sc_hd__inv_1
+xlat2 out2 LAT VSS VSS VDD VVDD lq2 sky130_fd_sc_hd__dlxtp_1
+xlatb2 outb2 VSS VSS VDD VVDD lqb2 sky130_fd_sc_hd__inv_1
+xlat3 out3 LAT VSS VSS VDD VVDD lq3 sky130_fd_sc_hd__dlxtp_1
+xlatb3 outb3 VSS VSS VDD VVDD lqb3 sky130_fd_sc_hd__inv_1
+xiso IDLE VSS VSS VSS VDD VDD idle_iso sky130_fd_sc_hd__lpflow_inputiso1p_1
+* array state: every cell holds 1 but row 0 of column 3, so the two reads see opposite data
+.ic v(xc0_0.Q)={vdd} v(xc0_0.QB)=0 v(xc1_0.Q)={vdd} v(xc1_0.QB)=0 v(xc2_0.Q)={vdd} v(xc2_0.QB)=0 v(xc3_0.Q)={vdd} v(xc3_0.QB)=0
+.ic v(xc4_0.Q)={vdd} v(xc4_0.QB)=0 v(xc5_0.Q)={vdd} v(xc5_0.QB)=0 v(xc6_0.Q)={vdd} v(xc6_0.QB)=0 v(xc7_0.Q)={vdd} v(xc7_0.QB)=0
+.ic v(xc8_0.Q)={vdd} v(xc8_0.QB)=0 v(xc9_0.Q)={vdd} v(xc9_0.QB)=0 v(xc10_0.Q)={vdd} v(xc10_0.QB)=0 v(xc11_0.Q)={vdd} v(xc11_0.QB)=0
+.ic v(xc12_0.Q)={vdd} v(xc12_0.QB)=0 v(xc13_0.Q)={vdd} v(xc13_0.QB)=0 v(xc14_0.Q)={vdd} v(xc14_0.QB)=0 v(xc15_0.Q)={vdd} v(xc15_0.QB)=0
+.ic v(xc0_1.Q)={vdd} v(xc0_1.QB)=0 v(xc1_1.Q)={vdd} v(xc1_1.QB)=0 v(xc2_1.Q)={vdd} v(xc2_1.QB)=0 v(xc3_1.Q)={vdd} v(xc3_1.QB)=0
+.ic v(xc4_1.Q)={vdd} v(xc4_1.QB)=0 v(xc5_1.Q)={vdd} v(xc5_1.QB)=0 v(xc6_1.Q)={vdd} v(xc6_1.QB)=0 v(xc7_1.Q)={vdd} v(xc7_1.QB)=0
+.ic v(xc8_1.Q)={vdd} v(xc8_1.QB)=0 v(xc9_1.Q)={vdd} v(xc9_1.QB)=0 v(xc10_1.Q)={vdd} v(xc10_1.QB)=0 v(xc11_1.Q)={vdd} v(xc11_1.QB)=0
+.ic v(xc12_1.Q)={vdd} v(xc12_1.QB)=0 v(xc13_1.Q)={vdd} v(xc13_1.QB)=0 v(xc14_1.Q)={vdd} v(xc14_1.QB)=0 v(xc15_1.Q)={vdd} v(xc15_1.QB)=0
+.ic v(xc0_2.Q)={vdd} v(xc0_2.QB)=0 v(xc1_2.Q)={vdd} v(xc1_2.QB)=0 v(xc2_2.Q)={vdd} v(xc2_2.QB)=0 v(xc3_2.Q)={vdd} v(xc3_2.QB)=0
+.ic v(xc4_2.Q)={vdd} v(xc4_2.QB)=0 v(xc5_2.Q)={vdd} v(xc5_2.QB)=0 v(xc6_2.Q)={vdd} v(xc6_2.QB)=0 v(xc7_2.Q)={vdd} v(xc7_2.QB)=0
+.ic v(xc8_2.Q)={vdd} v(xc8_2.QB)=0 v(xc9_2.Q)={vdd} v(xc9_2.QB)=0 v(xc10_2.Q)={vdd} v(xc10_2.QB)=0 v(xc11_2.Q)={vdd} v(xc11_2.QB)=0
+.ic v(xc12_2.Q)={vdd} v(xc12_2.QB)=0 v(xc13_2.Q)={vdd} v(xc13_2.QB)=0 v(xc14_2.Q)={vdd} v(xc14_2.QB)=0 v(xc15_2.Q)={vdd} v(xc15_2.QB)=0
+.ic v(xc0_3.Q)=0 v(xc0_3.QB)={vdd} v(xc1_3.Q)={vdd} v(xc1_3.QB)=0 v(xc2_3.Q)={vdd} v(xc2_3.QB)=0 v(xc3_3.Q)={vdd} v(xc3_3.QB)=0
+.ic v(xc4_3.Q)={vdd} v(xc4_3.QB)=0 v(xc5_3.Q)={vdd} v(xc5_3.QB)=0 v(xc6_3.Q)={vdd} v(xc6_3.QB)=0 v(xc7_3.Q)={vdd} v(xc7_3.QB)=0
+.ic v(xc8_3.Q)={vdd} v(xc8_3.QB)=0 v(xc9_3.Q)={vdd} v(xc9_3.QB)=0 v(xc10_3.Q)={vdd} v(xc10_3.QB)=0 v(xc11_3.Q)={vdd} v(xc11_3.QB)=0
+.ic v(xc12_3.Q)={vdd} v(xc12_3.QB)=0 v(xc13_3.Q)={vdd} v(xc13_3.QB)=0 v(xc14_3.Q)={vdd} v(xc14_3.QB)=0 v(xc15_3.Q)={vdd} v(xc15_3.QB)=0
+.ic v(xhs0_0.Q)={vdd} v(xhs0_0.QB)=0 v(xhs0_1.Q)={vdd} v(xhs0_1.QB)=0 v(xhs0_2.Q)={vdd} v(xhs0_2.QB)=0 v(xhs0_3.Q)={vdd} v(xhs0_3.QB)=0
+.ic v(xhs0_4.Q)={vdd} v(xhs0_4.QB)=0 v(xhs0_5.Q)={vdd} v(xhs0_5.QB)=0 v(xhs0_6.Q)={vdd} v(xhs0_6.QB)=0 v(xhs0_7.Q)={vdd} v(xhs0_7.QB)=0
+.ic v(xhs0_8.Q)={vdd} v(xhs0_8.QB)=0 v(xhs0_9.Q)={vdd} v(xhs0_9.QB)=0 v(xhs0_10.Q)={vdd} v(xhs0_10.QB)=0 v(xhs0_11.Q)={vdd} v(xhs0_11.QB)=0
+.ic v(xhs0_12.Q)={vdd} v(xhs0_12.QB)=0 v(xhs15_0.Q)={vdd} v(xhs15_0.QB)=0 v(xhs15_1.Q)={vdd} v(xhs15_1.QB)=0 v(xhs15_2.Q)={vdd} v(xhs15_2.QB)=0
+.ic v(xhs15_3.Q)={vdd} v(xhs15_3.QB)=0 v(xhs15_4.Q)={vdd} v(xhs15_4.QB)=0 v(xhs15_5.Q)={vdd} v(xhs15_5.QB)=0 v(xhs15_6.Q)={vdd} v(xhs15_6.QB)=0
+.ic v(xhs15_7.Q)={vdd} v(xhs15_7.QB)=0 v(xhs15_8.Q)={vdd} v(xhs15_8.QB)=0 v(xhs15_9.Q)={vdd} v(xhs15_9.QB)=0 v(xhs15_10.Q)={vdd} v(xhs15_10.QB)=0
+.ic v(xhs15_11.Q)={vdd} v(xhs15_11.QB)=0 v(xhs15_12.Q)={vdd} v(xhs15_12.QB)=0 v(xrl0.Q)={vdd} v(xrl0.QB)=0 v(xrl1.Q)={vdd} v(xrl1.QB)=0
+.ic v(xrl2.Q)={vdd} v(xrl2.QB)=0 v(xrl3.Q)={vdd} v(xrl3.QB)=0 v(xrl4.Q)={vdd} v(xrl4.QB)=0 v(xrl5.Q)={vdd} v(xrl5.QB)=0
+.ic v(xrl6.Q)={vdd} v(xrl6.QB)=0 v(xrl7.Q)={vdd} v(xrl7.QB)=0 v(xrl8.Q)={vdd} v(xrl8.QB)=0 v(xrl9.Q)={vdd} v(xrl9.QB)=0
+.ic v(xrl10.Q)={vdd} v(xrl10.QB)=0 v(xrl11.Q)={vdd} v(xrl11.QB)=0 v(xrl12.Q)={vdd} v(xrl12.QB)=0 v(xrl13.Q)={vdd} v(xrl13.QB)=0
+.ic v(xrl14.Q)={vdd} v(xrl14.QB)=0
+
+* the default truncation tolerance took 50 to 80 ps steps across edges of about 50 ps, so it is tightened
+.option trtol=1
+.tran 0.1n 35n
+.save v(VDD) v(GCLK) v(DET) v(RBL) v(WL0) v(WL15) v(SAE) v(LAT) v(DL) v(DLB) v(OUT) v(OUTB)
+
+.control
+run
+let half = v(VDD)[0] / 2
+let dvdl = v(DLB) - v(DL)
+
+* a read that is never strobed keeps these wrong values and counts as an error
+let out0 = 2 * half
+let outb0 = 0
+let out15 = 0
+let outb15 = 2 * half
+
+* read of row 0, which holds 0
+meas tran twl0 when v(WL0)=$&half rise=1 td=4n > /dev/null
+meas tran tdet0 when v(DET)=$&half rise=1 td=5n > /dev/null
+meas tran tsae0 when v(SAE)=$&half rise=1 td=5n > /dev/null
+meas tran dvsae0 find dvdl when v(SAE)=$&half rise=1 td=5n > /dev/null
+meas tran out0 find v(OUT) when v(LAT)=$&half fall=1 td=5n > /dev/null
+meas tran outb0 find v(OUTB) when v(LAT)=$&half fall=1 td=5n > /dev/null
+
+* read of row 15, which holds 1
+meas tran twl15 when v(WL15)=$&half rise=1 td=24n > /dev/null
+meas tran tdet15 when v(DET)=$&half rise=1 td=25n > /dev/null
+meas tran tsae15 when v(SAE)=$&half rise=1 td=25n > /dev/null
+meas tran dvsae15 find dvdl when v(SAE)=$&half rise=1 td=25n > /dev/null
+meas tran out15 find v(OUT) when v(LAT)=$&half fall=1 td=25n > /dev/null
+meas tran outb15 find v(OUTB) when v(LAT)=$&half fall=1 td=25n > /dev/null
+
+* figures, each differential positive in the direction of the stored value
+let read_errors = (out0 gt half) + (outb0 lt half) + (out15 lt half) + (outb15 gt half)
+let dv_sae_row0_mv = dvsae0 * 1000
+let dv_sae_row15_mv = -dvsae15 * 1000
+let t_rep_row0_ns = (tdet0 - twl0) * 1e9
+let t_rep_row15_ns = (tdet15 - twl15) * 1e9
+let t_trip_sae_ns = max(tsae0 - tdet0, tsae15 - tdet15) * 1e9
+let untracked_share = max((tsae0 - tdet0) / (tdet0 - twl0), (tsae15 - tdet15) / (tdet15 - twl15))
+print read_errors
+print dv_sae_row0_mv
+print dv_sae_row15_mv
+print t_rep_row0_ns
+print t_rep_row15_ns
+print t_trip_sae_ns
+print untracked_share
+.endc
+.end
