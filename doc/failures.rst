@@ -113,3 +113,48 @@ Sleep current still falling at 800 ns
   the current fell by 36% between the second and the last quarter, so it had
   not settled, although 0.031 uA is far under the 2 uA limit and can only fall
   further. The window is now 4 us.
+
+Read no longer small-signal
+  In the CI run the nominal cell's data-line differential at SAE was 425 to
+  673 mV in the timer bench, and the 4-sigma weak cell's bitline differential
+  at SAE was 771 to 1255 mV in the read bench. Two replica cells and a trip near
+  half of VDD gave 0.16 to 0.32 ns of replica delay, and the trip to SAE took a
+  further 0.09 to 0.18 ns. The data lines lag the bitlines through the mux, so
+  they gain differential fastest after the trip (about 3 mV/ps at
+  tt_025C_1v80). With the finer time step of the next entry, the untracked
+  delay alone added 110 to 230 mV. The first
+  resizing (four replica cells, a skewed NAND2 with 6 um devices and a 20 um
+  SAE driver, the detector unchanged) brought the trip to SAE down to 53 to
+  104 ps but still gave 375 to 560 mV, and the untracked share reached 0.50 at
+  sf_085C_1v62. More replica cells shortened the replica delay about as much as
+  they lowered the differential, so the untracked delay had to shrink further.
+  The first SAE stage now has a 16 um DET device over a 32 um SEN device and
+  drives a 40 um SAE pmos, and the detector's pmos is 16 um so that it can drive
+  that stage. Its gate adds to RBL, so the replica needs ten active cells. The
+  trip to SAE is 32 to 60 ps, at most 0.42 of the replica delay, and the nominal
+  differential at SAE is 267 to 349 mV.
+
+Timer bench steps as long as its edges
+  With the default truncation tolerance the timer bench took 50 to 80 ps steps
+  across edges of about 50 ps, and a differential read at the middle of SAE's
+  rise came out 376 mV where 5 ps steps gave 486 mV. The bench now sets
+  ``trtol=1``, which agrees with 5 ps steps within 1% at a fifth of their run
+  time, and the CI figures of the old design rise to 467 to 780 mV with it. The
+  read bench has the same step control and is not changed here. Rerun with
+  ``trtol=1`` at tt_025C_1v80, fs_m20C_1v62 and ss_m20C_1v62, its weak-cell
+  differential came out 17 to 27% higher and its trip-to-SAE stage 1.9 to 6.5
+  times longer than it prints.
+
+Word line outlasted the read
+  At tt_025C_1v80 the word line fell 0.53 ns after DET (0.41 to 0.79 ns over
+  the corners), because DET reached WLEN through the trip gate, the trip latch,
+  GO, the WLEN NAND3 and its driver. Every bitline of the row whose cell held 0
+  was pulled to VSS, about 40 mV below with the undershoot, on every read.
+  Feeding DET into GO beside TRIP removed two stages and gave 0.38 ns, still
+  with the bitlines at VSS. DET now pulls WLEN low itself through an 8 um
+  device in series with a 10 um RD device, and the word line driver has a
+  2.5 um WLEN pmos and a 2 um pull-down. DET to the word line falling takes
+  0.11 to 0.18 ns, and the half-selected bitlines stop at 25 to 147 mV. They
+  still swing most of VDD, because a cell discharges its bitline by 1.8 V in
+  about 0.3 ns at tt_025C_1v80 and three gate stages lie between DET and the
+  word line.
