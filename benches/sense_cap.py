@@ -16,11 +16,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import subckt  # noqa: E402
 
-KEPT = ("xslice", "xarray", "xrmux", "xrwdrv", "xrsa", "xwdrv0")
+KEPT = ("xslice", "xarray", "xrmux", "xrwdrv", "xwdrv0")
 REPLICA_SELECT = 8  # the RSEL_B0 port of the replica's mux, tied to VSS in the macro
 FREQUENCY = 1e6
 BIASED = re.compile(r"(BLB?\d+|RBL|DLB?0|RDLB?)$")
-OUTPUTS = {"OUT0", "OUTB0", "DET", "ROUT", "ROUTB"}
+OUTPUTS = {"OUT0", "OUTB0", "DET"}
 TIED = [(re.compile(r"(WL\d+|RWL|WSEL\d|SAE|WEN|D0Q|VSS|RSEL_REPLICA)$"), "0"),
         (re.compile(r"(VDD|VVDD|PRE_B|RSEL_B\d)$"), "{vdd}")]
 

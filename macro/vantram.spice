@@ -78,10 +78,9 @@ xgroup2 BL8 BL9 BL10 BL11 BLB8 BLB9 BLB10 BLB11 WL0 WL1 RSEL_B0 RSEL_B1 RSEL_B2 
 xgroup3 BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15 WL0 WL1 RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 WSEL0 WSEL1 WSEL2 WSEL3 PRE_B DL3 DLB3 SAE OUT3 OUTB3 VVDD VDD VSS vt_colgroup
 xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RBL RWL VDD VSS vt_array
 
-* replica sense path: RBL sees the mux, data line, write driver and SA input of a bit
+* replica sense path: RBL sees the mux, data line and write driver of a bit
 xrmux RBL VVDD VVDD VVDD VVDD VVDD VVDD VVDD VSS VVDD VVDD VVDD VSS VSS VSS VSS PRE_B RDL RDLB VVDD VDD VSS vt_colmux
 xrwdrv VSS VSS RDL RDLB VVDD VDD VSS vt_wdrv
-xrsa RDL RDLB VSS ROUT ROUTB VVDD VDD VSS vt_sa
 
 * write drivers and outputs
 xwdrv0 D0Q WEN DL0 DLB0 VVDD VDD VSS vt_wdrv
@@ -175,6 +174,6 @@ cw_wsel0 WSEL0 VSS 6f
 cw_wsel1 WSEL1 VSS 6f
 cw_wsel2 WSEL2 VSS 6f
 cw_wsel3 WSEL3 VSS 6f
-cw_rdl RDL VSS 6.2f
-cw_rdlb RDLB VSS 6.2f
+cw_rdl RDL VSS 2f
+cw_rdlb RDLB VSS 2f
 .ends vantram

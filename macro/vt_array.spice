@@ -245,7 +245,7 @@ xc15_13 BL13 BLB13 WL15 VDD VSS vt_bitcell
 xc15_14 BL14 BLB14 WL15 VDD VSS vt_bitcell
 xc15_15 BL15 BLB15 WL15 VDD VSS vt_bitcell
 
-* replica column, 10 cells pulling RBL and the rest held off
+* replica column, 8 cells pulling RBL and the rest held off
 xr0 RBL RWL VDD VSS vt_rbitcell
 xr1 RBL RWL VDD VSS vt_rbitcell
 xr2 RBL RWL VDD VSS vt_rbitcell
@@ -254,8 +254,8 @@ xr4 RBL RWL VDD VSS vt_rbitcell
 xr5 RBL RWL VDD VSS vt_rbitcell
 xr6 RBL RWL VDD VSS vt_rbitcell
 xr7 RBL RWL VDD VSS vt_rbitcell
-xr8 RBL RWL VDD VSS vt_rbitcell
-xr9 RBL RWL VDD VSS vt_rbitcell
+xr8 RBL VSS VDD VSS vt_rbitcell
+xr9 RBL VSS VDD VSS vt_rbitcell
 xr10 RBL VSS VDD VSS vt_rbitcell
 xr11 RBL VSS VDD VSS vt_rbitcell
 xr12 RBL VSS VDD VSS vt_rbitcell

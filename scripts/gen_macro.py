@@ -5,7 +5,7 @@ import argparse
 from pathlib import Path
 
 ROWS, COLUMNS, BITS = 16, 16, 4
-REPLICA_ACTIVE = 10
+REPLICA_ACTIVE = 8
 
 # estimated wire loads, fF
 WIRE = {"bitline": 5, "wordline": 8, "dataline": 4, "predecode": 5, "select": 8,
@@ -18,10 +18,11 @@ SLICE_OUTSIDE = {**{f"{line}{column}": 14 / 16 for line in ("BL", "BLB") for col
                  "WL0": 15 / 17, "WL1": 15 / 17, "DL0": 1 / 4, "DLB0": 1 / 4, "SAE": 3 / 4, "PRE_B": 3 / 4,
                  **{f"{select}{i}": 3 / 4 for select in ("RSEL_B", "WSEL") for i in range(4)}}
 
-# The replica's data-line stub carries the drawn data line of bit 0 (9.7 fF extracted) and its run to
-# the write driver, less what RBL carries beyond a bitline (the detector's input and its riser in the
-# slice), so that the replica's sense capacitance equals the real one; row replica_cap_match checks it.
-REPLICA_STUB = 6.2
+# The replica's data-line stub runs through a whole column mux to a write driver, with no dummy SA input:
+# the detector's input on RBL is about as much gate as an SA input device, and takes its place. The
+# stub's wire is what then makes the replica's sense capacitance equal to a real column's with the
+# drawn data line; row replica_cap_match checks it at every corner.
+REPLICA_STUB = 2.0
 
 
 def in_tile(row, column):
@@ -99,10 +100,9 @@ def macro(wire_scale=1.0, replica_scale=None):
         lines.append(f"xgroup{bit} " + " ".join(column_ports(bit)) + " vt_colgroup")
     lines.append("xarray " + " ".join(f"BL{c}" for c in range(COLUMNS)) + " " + " ".join(f"BLB{c}" for c in range(COLUMNS))
                  + " " + " ".join(f"WL{r}" for r in range(ROWS)) + " RBL RWL VDD VSS vt_array")
-    lines += ["", "* replica sense path: RBL sees the mux, data line, write driver and SA input of a bit",
+    lines += ["", "* replica sense path: RBL sees the mux, data line and write driver of a bit",
               "xrmux RBL VVDD VVDD VVDD VVDD VVDD VVDD VVDD VSS VVDD VVDD VVDD VSS VSS VSS VSS PRE_B RDL RDLB VVDD VDD VSS vt_colmux",
-              "xrwdrv VSS VSS RDL RDLB VVDD VDD VSS vt_wdrv",
-              "xrsa RDL RDLB VSS ROUT ROUTB VVDD VDD VSS vt_sa", ""]
+              "xrwdrv VSS VSS RDL RDLB VVDD VDD VSS vt_wdrv", ""]
 
     lines.append("* write drivers and outputs")
     for bit in range(BITS):

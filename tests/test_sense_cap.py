@@ -10,7 +10,7 @@ import read  # noqa: E402
 import sense_cap  # noqa: E402
 
 # stand-ins with known capacitors and behavioural joints (a switch element does not conduct in AC): 10 fF on BL3, 20 fF on DL0 joined to BL3 while RSEL_B3 is low,
-# 12 + 2 fF on RBL joined to a stub of 3 + 4 fF while the replica's select is low, 5 fF of wire on BL3
+# 12 + 2 fF on RBL joined to a stub of 3 + 4 fF (write driver and wire) while the replica's select is low, 5 fF of wire on BL3
 CELLS = """* known capacitors standing in for the cells
 .subckt vt_slice BL3 DL0 RSEL_B3 VDD VSS
 c1 BL3 VSS 10f
@@ -27,16 +27,13 @@ b1 A D i = (v(A) - v(D)) * (v(P1, SELECT) > 0.9 ? 1 : 1e-13)
 .subckt vt_wdrv D G
 c1 D G 3f
 .ends vt_wdrv
-.subckt vt_sa D G
-c1 D G 4f
-.ends vt_sa
 """
 MACRO = """.subckt vantram
 xslice BL3 DL0 RSEL_B3 VDD VSS vt_slice
 xarray RBL VSS vt_array
 xrmux RBL VVDD VVDD VVDD VVDD VVDD VVDD VVDD VSS RDL VSS vt_colmux
 xrwdrv RDL VSS vt_wdrv
-xrsa RDL VSS vt_sa
+cw_rdl RDL VSS 4f
 xwdrv0 DL0 VSS vt_wdrv
 cw_bl3 BL3 VSS 5f
 cw_wl7 WL7 VSS 8f
@@ -64,8 +61,8 @@ def test_only_the_wire_on_kept_nets_is_kept():
 
 
 def test_a_missing_instance_fails():
-    with pytest.raises(ValueError, match="xrsa"):
-        sense_cap.partial_macro(MACRO.replace("xrsa RDL VSS vt_sa\n", ""))
+    with pytest.raises(ValueError, match="xrwdrv"):
+        sense_cap.partial_macro(MACRO.replace("xrwdrv RDL VSS vt_wdrv\n", ""))
 
 
 def test_a_net_without_a_tie_fails():

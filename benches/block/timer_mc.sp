@@ -140,7 +140,8 @@ cwg13 WL13 0 {pg_load}
 cwg14 WL14 0 {pg_load}
 .param pg_load=18f
 
-* array of bit 0, 4 columns by 16 rows
+* array of bit 0, 4 columns by 16 rows; bit 0 is the drawn slice, so its bitline and data-line
+* loads are the extracted wire (3.3 fF of bitline, 10.2 fF of data line) plus the estimate outside it
 xc0_0 BL0 BLB0 WL0 VDD VSS vt_bitcell
 xc1_0 BL0 BLB0 WL1 VDD VSS vt_bitcell
 xc2_0 BL0 BLB0 WL2 VDD VSS vt_bitcell
@@ -205,24 +206,24 @@ xc12_3 BL3 BLB3 WL12 VDD VSS vt_bitcell
 xc13_3 BL3 BLB3 WL13 VDD VSS vt_bitcell
 xc14_3 BL3 BLB3 WL14 VDD VSS vt_bitcell
 xc15_3 BL3 BLB3 WL15 VDD VSS vt_bitcell
-cbl0 BL0 0 5f
-cblb0 BLB0 0 5f
+cbl0 BL0 0 7.7f
+cblb0 BLB0 0 7.7f
 xpc0 PRE_B BL0 BLB0 VVDD VDD vt_precharge
-cbl1 BL1 0 5f
-cblb1 BLB1 0 5f
+cbl1 BL1 0 7.7f
+cblb1 BLB1 0 7.7f
 xpc1 PRE_B BL1 BLB1 VVDD VDD vt_precharge
-cbl2 BL2 0 5f
-cblb2 BLB2 0 5f
+cbl2 BL2 0 7.7f
+cblb2 BLB2 0 7.7f
 xpc2 PRE_B BL2 BLB2 VVDD VDD vt_precharge
-cbl3 BL3 0 5f
-cblb3 BLB3 0 5f
+cbl3 BL3 0 7.7f
+cblb3 BLB3 0 7.7f
 xpc3 PRE_B BL3 BLB3 VVDD VDD vt_precharge
 
 * column path of bit 0
 xcd RA1 RA0 WEQ RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 WSEL0 WSEL1 WSEL2 WSEL3 VVDD VDD VSS vt_coldec
 xmux BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 WSEL0 WSEL1 WSEL2 WSEL3 PRE_B DL DLB VVDD VDD VSS vt_colmux
-cdl DL 0 4f
-cdlb DLB 0 4f
+cdl DL 0 11.2f
+cdlb DLB 0 11.2f
 xwdrv RD0 WEN DL DLB VVDD VDD VSS vt_wdrv
 xsa DL DLB SAE OUT OUTB VVDD VDD VSS vt_sa
 
@@ -295,7 +296,7 @@ cw_wsel2 WSEL2 0 8f
 cw_rsel3 RSEL_B3 0 8f
 cw_wsel3 WSEL3 0 8f
 
-* replica column, 10 active cells, as REPLICA_ACTIVE in scripts/gen_macro.py
+* replica column, 8 active cells, as REPLICA_ACTIVE in scripts/gen_macro.py
 xrc0 RBL RWL VDD VSS vt_rbitcell
 xrc1 RBL RWL VDD VSS vt_rbitcell
 xrc2 RBL RWL VDD VSS vt_rbitcell
@@ -304,8 +305,8 @@ xrc4 RBL RWL VDD VSS vt_rbitcell
 xrc5 RBL RWL VDD VSS vt_rbitcell
 xrc6 RBL RWL VDD VSS vt_rbitcell
 xrc7 RBL RWL VDD VSS vt_rbitcell
-xrc8 RBL RWL VDD VSS vt_rbitcell
-xrc9 RBL RWL VDD VSS vt_rbitcell
+xrc8 RBL VSS VDD VSS vt_rbitcell
+xrc9 RBL VSS VDD VSS vt_rbitcell
 xrc10 RBL VSS VDD VSS vt_rbitcell
 xrc11 RBL VSS VDD VSS vt_rbitcell
 xrc12 RBL VSS VDD VSS vt_rbitcell
@@ -331,12 +332,11 @@ xrl12 VVDD VVDD RWL VDD VSS vt_bitcell
 xrl13 VVDD VVDD RWL VDD VSS vt_bitcell
 xrl14 VVDD VVDD RWL VDD VSS vt_bitcell
 
-* replica sense path: the same mux, data line, write driver and sense amplifier input as bit 0
+* replica sense path: the same mux and write driver as bit 0, and the stub of scripts/gen_macro.py
 xrmux RBL VVDD VVDD VVDD VVDD VVDD VVDD VVDD VSS VVDD VVDD VVDD VSS VSS VSS VSS PRE_B rdl rdlb VVDD VDD VSS vt_colmux
-crdl rdl 0 4f
-crdlb rdlb 0 4f
+crdl rdl 0 2f
+crdlb rdlb 0 2f
 xrwdrv VSS VSS rdl rdlb VVDD VDD VSS vt_wdrv
-xrsa rdl rdlb VSS rout routb VVDD VDD VSS vt_sa
 
 * detector and timer
 xdet RBL PRE_B DET VVDD VDD VSS vt_detector
