@@ -124,7 +124,9 @@ def read_deck(header, netlist, shifts, cells):
     lines += benches.supplies() + schedule.sources()
     flat = slice_is_flat(Path(netlist).read_text())
     lines += [benches.POWER_UP] + benches.array_state(lambda word: pattern.get(word, 0b0101), flat)
-    lines.append(f".tran 0.5n {schedule.stop:.6g} uic")
+    # the default truncation tolerance steps across the 50 ps edges of the sense path and misplaces the
+    # differential at SAE by up to a quarter, so it is tightened as in the timer bench
+    lines += [".option trtol=1", f".tran 0.5n {schedule.stop:.6g} uic"]
     weak_edge = schedule.reads[1][0]
     lines += [".control", "save v(clk) v(q0) v(q1) v(q2) v(q3) v(xdut.gclk) v(xdut.wl15) v(xdut.det) v(xdut.sae) "
               "v(xdut.out0) v(xdut.outb0) v(xdut.bl3) v(xdut.blb3) v(xdut.dl0) v(xdut.dlb0) v(vbench)"]

@@ -16,8 +16,9 @@ namespace eval vt_sense {
     variable side_pre_w 1.0
     variable pre_l 0.15
     variable rbl_pre_w 0.64
-    variable trip_n_w 1.5
-    variable trip_p_w 3.0
+    variable trip_n_w 1.0
+    variable trip_p_w 16.0
+    variable trip_p_fingers 4
     variable trip_l 0.15
 
     variable scratch vt_sense_device
@@ -255,7 +256,7 @@ proc vt_sense::draw {} {
     set tail_wf [expr {$tail_w / $tail_fingers}]
     set latch_n_wf [expr {$latch_n_w / $latch_n_fingers}]
     set latch_p_wf [expr {$latch_p_w / $latch_p_fingers}]
-    set trip_p_wf [expr {$trip_p_w / 2}]
+    set trip_p_wf [expr {$trip_p_w / $trip_p_fingers}]
 
     set y_vdd 0.35
     set y_pre_land 0.95
@@ -482,62 +483,69 @@ proc vt_sense::draw {} {
         foreach y [list $y_side_hi $y_latch $y_side_pre] {via2 $x $y}
     }
 
-    # detector
-    set xd [expr {$xc + 6.0}]
+    # Detector.  The trip pmos fills the well band under its gate bar, and the trip nmos sits
+    # just above the well on the same bar, so RBL reaches every gate through one contact.
+    set xd [expr {$xc + 4.885}]
     set x_rbl [expr {$xc + 6.95}]
-    set x_det [expr {$xc + 5.2}]
-    set y_trip_p $y_vvdd_pre
-    set y_rbl_pre $y_latch_p
-    set y_trip_n [expr {$y_vss - 1.92}]
-    pfet $xd $y_trip_p $trip_p_wf $trip_l 2 top
-    pfet $xd $y_rbl_pre $rbl_pre_w $pre_l 1 top
-    nfet $xd $y_trip_n $trip_n_w $trip_l 1 bottom
-    set y_trip_p_pad [pad_y $y_trip_p $trip_p_wf top pfet]
-    set y_pre_b [pad_y $y_rbl_pre $rbl_pre_w top pfet]
-    set y_trip_n_pad [pad_y $y_trip_n $trip_n_w bottom nfet]
-    gate_bar [gates $xd $trip_l 2] $trip_l $y_trip_p_pad
-    gate_bar [list $xd] $pre_l $y_pre_b
-    gate_bar [list $xd] $trip_l $y_trip_n_pad
-    set sx_trip_p [strips $xd $trip_l 2]
-    set sx_pre_rbl [strips $xd $pre_l 1]
-    set sx_trip_n [strips $xd $trip_l 1]
+    set x_pre [expr {$x_rbl - [pitch $pre_l 1] / 2.0}]
+    set y_gate [expr {$y_well + 0.34 - 0.275}]
+    set y_trip_p [expr {$y_gate - 0.32 - $trip_p_wf / 2.0}]
+    set y_trip_n [expr {$y_gate + 0.275 + $trip_n_w / 2.0}]
+    set y_rbl_pre [expr {$y_gate - 0.32 - $rbl_pre_w / 2.0}]
+    set trip_gates [gates $xd $trip_l $trip_p_fingers]
+    set x_trip_n [lindex $trip_gates 1]
+    pfet $xd $y_trip_p $trip_p_wf $trip_l $trip_p_fingers top
+    nfet $x_trip_n $y_trip_n $trip_n_w $trip_l 1 bottom
+    pfet $x_pre $y_rbl_pre $rbl_pre_w $pre_l 1 bottom
+    set sx_trip_p [strips $xd $trip_l $trip_p_fingers]
+    set sx_trip_n [strips $x_trip_n $trip_l 1]
+    set sx_pre_rbl [strips $x_pre $pre_l 1]
+    set x_gate_contact [lindex $trip_gates end]
 
-    # RBL from the top edge to the trip gates and the precharge drain
-    riser $x_rbl $y_trip_p_pad $y_top
-    foreach y [list $y_trip_p_pad $y_trip_n_pad] {
-        pad_via $xd $y
-        track $xd $x_rbl $y
-        via2 $x_rbl $y
+    # The generator draws well around the pmos pads too, and that well would come within 0.34 of
+    # the trip nmos, so it is erased above y_well.
+    box values [um [expr {[lindex $sx_trip_p 0] - 0.5}]] [um $y_well] [um $width] [um $y_trip_n]
+    erase nwell
+    gate_bar $trip_gates $trip_l $y_gate $x_gate_contact
+
+    # RBL from the top edge to the gate bar and the precharge drain
+    riser $x_rbl $y_gate $y_top
+    pad_via $x_gate_contact $y_gate
+    track $x_gate_contact $x_rbl $y_gate
+    strip $x_rbl [expr {$y_rbl_pre + $rbl_pre_w / 2.0}] [expr {$y_gate + 0.16}]
+    stack $x_rbl $y_gate
+
+    # DET on a wide strap from the pmos drains to the right edge, the nmos drain down across the bar
+    set y_det [expr {$y_vvdd_pre + 1.08}]
+    set det_w 0.56
+    for {set j 1} {$j < $trip_p_fingers} {incr j 2} {
+        via1 [lindex $sx_trip_p $j] $y_det
     }
-    via1 [lindex $sx_pre_rbl 1] $y_rbl_pre v
-    track [lindex $sx_pre_rbl 1] $x_rbl $y_rbl_pre
-    via2 $x_rbl $y_rbl_pre
-
-    # DET from both trip drains to the right edge
-    set y_det_p [expr {$y_trip_p - 0.47}]
-    riser $x_det $y_det_p $y_trip_n
-    via1 $xd $y_det_p
-    track $x_det $xd $y_det_p
-    via2 $x_det $y_det_p
-    via1 [lindex $sx_trip_n 0] $y_trip_n
-    track $x_det $width $y_trip_n
-    via2 $x_det $y_trip_n
+    hbar m2 [expr {[lindex $sx_trip_p 1] - 0.16}] $width $y_det $det_w
+    vbar m1 [expr {([lindex $sx_trip_p 1] + [lindex $sx_trip_n 0]) / 2.0}] \
+            [expr {$y_gate - 0.6}] [expr {$y_gate + 0.6}] 0.25
     strip [lindex $sx_trip_n 1] [expr {$y_trip_n + $trip_n_w / 2.0}] $y_vss
 
     # PRE_B to the right edge
-    pad_via $xd $y_pre_b
-    track $xd $width $y_pre_b
+    set y_pre_b [pad_y $y_rbl_pre $rbl_pre_w bottom pfet]
+    gate_bar [list $x_pre] $pre_l $y_pre_b
+    pad_via $x_pre $y_pre_b
+    track $x_pre $width $y_pre_b
 
     # VVDD tracks over the pmos rows, joined at the left edge
     via1 [lindex [strips $x_prb $pre_l 1] 1] $y_vvdd_pre
     via1 [lindex [strips $x_pr $pre_l 1] 0] $y_vvdd_pre
     via1 $xc $y_vvdd_pre
-    via1 [lindex $sx_trip_p 0] $y_vvdd_pre
-    via1 [lindex $sx_trip_p 2] $y_vvdd_pre
-    track 0 [expr {[lindex $sx_trip_p 2] + 0.16}] $y_vvdd_pre
-    via1 [lindex $sx_pre_rbl 0] $y_rbl_pre v
-    track 0 [lindex $sx_pre_rbl 0] $y_rbl_pre
-    vbar m2 0.33 $y_vvdd_pre $y_rbl_pre 0.26
+    for {set j 0} {$j <= $trip_p_fingers} {incr j 2} {
+        via1 [lindex $sx_trip_p $j] $y_vvdd_pre
+    }
+    track 0 [expr {[lindex $sx_trip_p end] + 0.16}] $y_vvdd_pre
+    via1 [lindex $sx_trip_p 0] $y_latch_p
+    track 0 [lindex $sx_trip_p 0] $y_latch_p
+    vbar m2 0.33 $y_vvdd_pre $y_latch_p 0.26
+
+    # precharge source onto the outer trip source
+    hbar m1 [lindex $sx_trip_p end] [lindex $sx_pre_rbl 0] $y_rbl_pre 0.26
 
     # grounded m3 on both sides, so the two halves see the same neighbours
     foreach x [list [expr {$xc - $x_shield}] [expr {$xc + $x_shield}]] {
@@ -563,7 +571,7 @@ proc vt_sense::draw {} {
     }
     pin RBL m2 [expr {$x_rbl - 0.14}] [expr {$y_top - 0.26}] [expr {$x_rbl + 0.14}] $y_top
     pin PRE_B m2 [expr {$width - 0.26}] [expr {$y_pre_b - 0.13}] $width [expr {$y_pre_b + 0.13}]
-    pin DET m2 [expr {$width - 0.26}] [expr {$y_trip_n - 0.13}] $width [expr {$y_trip_n + 0.13}]
+    pin DET m2 [expr {$width - 0.26}] [expr {$y_det - $det_w / 2.0}] $width [expr {$y_det + $det_w / 2.0}]
     pin VVDD m2 0 [expr {$y_vvdd_pre - 0.13}] 0.26 [expr {$y_vvdd_pre + 0.13}]
     pin VDD m1 0 [expr {$y_vdd - 0.24}] 0.26 [expr {$y_vdd + 0.24}]
     pin VSS m1 0 [expr {$y_vss - 0.24}] 0.26 [expr {$y_vss + 0.24}]
