@@ -174,6 +174,6 @@ cw_wsel0 WSEL0 VSS 6f
 cw_wsel1 WSEL1 VSS 6f
 cw_wsel2 WSEL2 VSS 6f
 cw_wsel3 WSEL3 VSS 6f
-cw_rdl RDL VSS 2f
-cw_rdlb RDLB VSS 2f
+cw_rdl RDL VSS 3.5f
+cw_rdlb RDLB VSS 3.5f
 .ends vantram

@@ -22,7 +22,7 @@ SLICE_OUTSIDE = {**{f"{line}{column}": 14 / 16 for line in ("BL", "BLB") for col
 # the detector's input on RBL is about as much gate as an SA input device, and takes its place. The
 # stub's wire is what then makes the replica's sense capacitance equal to a real column's with the
 # drawn data line; row replica_cap_match checks it at every corner.
-REPLICA_STUB = 2.0
+REPLICA_STUB = 3.5
 
 
 def in_tile(row, column):

@@ -334,8 +334,8 @@ xrl14 VVDD VVDD RWL VDD VSS vt_bitcell
 
 * replica sense path: the same mux and write driver as bit 0, and the stub of scripts/gen_macro.py
 xrmux RBL VVDD VVDD VVDD VVDD VVDD VVDD VVDD VSS VVDD VVDD VVDD VSS VSS VSS VSS PRE_B rdl rdlb VVDD VDD VSS vt_colmux
-crdl rdl 0 2f
-crdlb rdlb 0 2f
+crdl rdl 0 3.5f
+crdlb rdlb 0 3.5f
 xrwdrv VSS VSS rdl rdlb VVDD VDD VSS vt_wdrv
 
 * detector and timer
