@@ -77,6 +77,7 @@ Xdetload det 0 0 vdd vvdd detload sky130_fd_sc_hd__inv_1
 
 .csparam vhigh={0.9 * vdd}
 .csparam vlow={0.1 * vdd}
+.csparam vhalf={0.5 * vdd}
 .save v(out) v(outb)
 
 .control
@@ -108,11 +109,21 @@ while $trial lt 14
   meas tran out_end find v(out) at=9.9n > /dev/null
   meas tran outb_end find v(outb) at=9.9n > /dev/null
   let reset_ok = out_reset gt vhigh and outb_reset gt vhigh
-  let read_one = reset_ok and out_end gt vhigh and outb_end lt vlow
-  let read_zero = reset_ok and outb_end gt vhigh and out_end lt vlow
+  * a side that has fallen under 10% of vdd decides, while the other may still be recovering to the rail
+  let read_one = reset_ok and out_end gt vhalf and outb_end lt vlow
+  let read_zero = reset_ok and outb_end gt vhalf and out_end lt vlow
+  * Within microvolts of the offset the latch may still be undecided after 8 ns (seen at ss cold with
+  * heavy wire loads); inside the bisection that trial is taken as the offset itself.
+  let undecided = reset_ok and out_end gt vlow and outb_end gt vlow and not (read_one or read_zero)
   if read_one or read_zero
     echo "trial $trial: dv $dv mV, reads $&read_one"
   else
+    if $trial ge 2 and undecided
+      echo "trial $trial: dv $dv mV, undecided after 8 ns, taken as the offset"
+      set lower = $dv
+      set upper = $dv
+      break
+    end
     echo "Error: offset: no single output fell at dv $dv mV (out $&out_end V, outb $&outb_end V)"
     quit 1
   end

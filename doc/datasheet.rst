@@ -4,9 +4,10 @@ Vantram datasheet
 Vantram is a 64-word by 4-bit single-port SRAM macro on SKY130. It reads by
 small-signal sensing, with the sense enable timed by a replica bitline, and it
 sleeps with its array powered and its periphery cut off by a PMOS header.
-Figures in this document are from the schematic with estimated wire loads; the
-read slice is not drawn yet, so no figure is from an extracted layout, and the
-macro's area is not known yet.
+The read slice (bit 0's precharges, column mux and sense amplifier, the
+replica detector and a 2 by 2 tile of bitcells) is drawn and extracted; the
+rest of the macro is simulated from its schematic with estimated wire loads.
+The macro's area is not known yet.
 
 Pins
 ----
@@ -60,10 +61,12 @@ Operation
 An access starts when the gated clock rises. The registers take A, D and WE,
 the precharges turn off and the row predecode settles. The word line enable
 rises after a copy of the register and predecode delay, so the selected word
-line and the replica word line rise together. Two replica cells discharge the
-replica bitline, which carries the whole load of a selected bitline's sense
-path. When the replica bitline crosses about half of VDD the detector raises
-DET, which fires the sense amplifiers and ends the word line pulse of a read.
+line and the replica word line rise together. Eight replica cells discharge the
+replica bitline, whose capacitance matches that of a selected bitline with its
+data line and sense amplifier input. When the replica bitline falls to 0.49 to
+0.63 of VDD (over the corners) the detector raises DET, which fires the sense
+amplifiers and, on a read, ends the word line pulse within 0.2 ns, so that the
+bitlines keep a small-signal swing.
 The output latches load on LAT, the precharges return, and IDLE rises once the
 replica bitline is restored. A write holds the word line for the replica delay
 plus an extension of at least three times the cell's flip time at
@@ -80,3 +83,17 @@ Sense offset
 ------------
 
 The sense amplifier's offset is untrimmed.
+
+Layout
+------
+
+The read slice is drawn in Magic from the kit's device generators
+(``layout/vt_slice.tcl`` and ``layout/vt_sense.tcl``, ``make layout``). It is
+15.75 um wide and 41.48 um tall (653.3 um^2). The bitcells are drawn under logic
+rules at a 2.20 um column pitch, and the precharges and the column mux are
+pitch-matched to them. The sense amplifier's input pair is a cross quad with a
+dummy at each end, its latch pairs are interdigitated, and the wiring of each
+differential pair mirrors about the amplifier's axis.
+
+.. image:: vt_slice_layout.png
+   :width: 300

@@ -180,3 +180,122 @@ Cases from a second reading
        quarter, and the retention check wakes from that state.
      - sleep bench (rows ``sleep_current``, ``sleep_settled``,
        ``sleep_retention``)
+
+Findings of the slice and corner work
+-------------------------------------
+
+These came from a clean-clone CI run on a slower machine, from the macro's
+read and self-timer benches, and from the work of drawing the slice. Each was
+checked by a run before the design or the benches were changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A clean clone on an 8-core machine of the same kind took 66 minutes and
+       462 CPU minutes, against 29 and 197 here, and the sleep bench at
+       ff_085C_1v98 ran past the sign-off command's 30-minute default, so the
+       run failed.
+     - serious
+     - Every long bench has a time limit of at least three times its measured
+       run; the sleep bench holds CLK low through its sleep window, which
+       roughly halves its run; the two configurations run side by side within
+       the memory bound.
+     - the CI run's times in the README (``scripts/run_times.py``), against a
+       budget of 300 CPU minutes and a longest run of 25 minutes
+   * - S2
+     - The wake figures could depend on the 2 ns maximum step, because
+       vt_pgood's latch comparators decide in about 0.1 ns and a coarse step
+       moved their threshold by up to 8% of VDD in their block bench.
+     - moderate
+     - The wake bench was run with maximum steps from 16 ns to 0.5 ns at
+       ss_m20C_1v62 and ff_085C_1v98. No halving moved t_wake by more than
+       0.05 ns, because the truncation-error control, not the maximum step,
+       follows the comparators' decisions in the macro; the bench keeps 8 ns.
+     - wake bench (row ``wake``); the comparison is recorded in the README
+   * - S3
+     - Dropping the drawn slice's wire estimates whole would lighten bit 0's
+       bitlines by the 14 rows that lie outside the slice, and the replica,
+       whose column is not drawn, would no longer match a real column.
+     - serious
+     - Each estimate on a port of the slice keeps the share that lies outside
+       it; the replica's data-line stub carries the drawn data line less what
+       RBL carries beyond a bitline.
+     - read bench prints the capacitance of BL3, DL0, RBL and the stub from
+       the netlist that it simulates (rows ``replica_cap_match``, within 5%,
+       and ``slice_extracted``, every corner)
+   * - S4
+     - The read was no longer small-signal: 425 to 673 mV of nominal
+       differential at SAE, and the word line outlasted the sense by about
+       0.5 ns, so every half-selected bitline of the row whose cell held 0 fell
+       to VSS on every read.
+     - serious
+     - DET drives a wide first SAE stage directly, through a 16 um detector
+       pmos, and pulls WLEN low itself on a read; eight replica cells; the
+       replica's stub ends at the detector's input instead of a dummy SA.
+     - timer bench at every corner (rows ``timer_untracked_share``,
+       ``timer_dv_sae_row0_min`` and ``_max``, ``timer_dv_sae_row15_min`` and
+       ``_max``); read bench (row ``bl_diff`` on the extracted slice)
+
+Review of the changed self-timer
+--------------------------------
+
+The self-timer was changed while the read was made small-signal again: a
+16 um detector pmos driving the first SAE stage and the end of the word line
+directly, more replica cells, and the replica's stub ending at the detector's
+input. The change was reviewed by reading and hand calculation, with only the
+specification and the changed plan, which then had ten replica cells and the
+dummy SA input still in the stub. Each finding was checked against the
+netlists and the benches below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - With a matched replica the tracked differential is the swing to the
+       trip divided by k: at 1.62 V and a trip at 0.63 of VDD, ten cells give
+       60 mV, and even with the untracked delay the 4-sigma weak cell stays
+       under 100 mV.
+     - serious
+     - The bound omits the detector's own delay and the charge of its gate
+       during the swing, but ten cells were also chosen against a replica 24%
+       heavier than a real column. The replica's capacitance was matched
+       (dummy SA dropped, stub 3.5 fF) and k set to 8. The timer bench gives
+       208 to 256 mV of nominal differential at SAE at every corner, and the
+       read bench 236 to 409 mV of weak-cell bitline differential on the
+       extracted slice. The proposed k = 4 would roughly double the
+       differential, past the 400 mV bound.
+     - timer bench rows ``timer_dv_sae_row0_min`` to
+       ``timer_dv_sae_row15_max``; row ``bl_diff`` on the extracted slice;
+       timer mismatch run at fs cold (row ``timer_mismatch_read_errors``)
+   * - T2
+     - If DET ends WLEN by fighting its pull-up, WLEN may not fall at fs cold,
+       and once RBL is restored and DET falls, WLEN could rise again and
+       re-open the word line in a loop.
+     - moderate
+     - None needed: the WLEN driver is complementary (the DET and read
+       qualifier pmos lie in series with its pull-up, so there is no fight),
+       and GO, set by the trip latch, holds WLEN low after DET falls.
+     - timer bench: DET to the word line falling (0.11 to 0.18 ns), the
+       lowest half-selected bitline, and no glitch on the other word lines
+   * - T3
+     - The 1 MHz AC match sees the detector's pmos gate with RBL at VDD, where
+       the pmos is off; during the swing its inversion and Miller charge slow
+       the replica by 5 to 10%, varying with the corner.
+     - minor
+     - Accepted for the capacitance row, whose error is in the safe direction
+       for the differential. The model must take the charge from VDD to the
+       trip from a transient block run, not from the AC figure.
+     - row ``replica_cap_match``; the model's block runs (pending ``model``)

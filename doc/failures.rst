@@ -85,8 +85,11 @@ Comparator decisions depend on the time step
   The latch comparators in vt_pgood decide in about 0.1 ns, and a 0.5 ns
   maximum step moved their threshold by up to 8% of VDD in the block bench,
   which now runs wake and bursts with a 20 ps step. The macro benches run with
-  a 2 ns maximum step and the simulator's own error control; their wake figures
-  carry this uncertainty in the VGOOD threshold, which is listed in the README.
+  a 2 ns maximum step and the simulator's own error control. A later sweep of
+  the wake bench's maximum step from 16 ns down to 0.5 ns, at ss_m20C_1v62 and
+  ff_085C_1v98, moved t_wake by at most 0.05 ns, because in the macro the
+  truncation-error control follows the comparators' decisions; the wake bench
+  keeps 8 ns.
 
 Header leakage at ff 85 C
   A 0.15 um pfet leaks about 52 nA/um at ff_085C_1v98, so a header of a few
@@ -130,9 +133,11 @@ Read no longer small-signal
   they lowered the differential, so the untracked delay had to shrink further.
   The first SAE stage now has a 16 um DET device over a 32 um SEN device and
   drives a 40 um SAE pmos, and the detector's pmos is 16 um so that it can drive
-  that stage. Its gate adds to RBL, so the replica needs ten active cells. The
-  trip to SAE is 32 to 60 ps, at most 0.42 of the replica delay, and the nominal
-  differential at SAE is 267 to 349 mV.
+  that stage. Its gate adds to RBL, which first took ten active replica cells;
+  once the replica's capacitance was matched to a real column's (see below),
+  eight. The trip to SAE is 32 to 60 ps, at most 0.40 of the replica delay, and
+  the nominal differential at SAE is 208 to 256 mV, with the timer bench's
+  bit 0 loaded as the drawn slice.
 
 Timer bench steps as long as its edges
   With the default truncation tolerance the timer bench took 50 to 80 ps steps
@@ -158,3 +163,37 @@ Word line outlasted the read
   still swing most of VDD, because a cell discharges its bitline by 1.8 V in
   about 0.3 ns at tt_025C_1v80 and three gate stages lie between DET and the
   word line.
+
+Sleep bench past its time limit on a slower machine
+  On a machine of the same kind that ran 2.3 times slower, the sleep bench at
+  ff_085C_1v98 had not finished after the sign-off command's default 30
+  minutes. Its 4 us window kept the clock running, and each clock edge, seen
+  only by the controller, set a burst of small time steps (1,351 of the run's
+  2,961 progress reports fell inside the window). CLK is now held low through the
+  window, as a hub that stops its clock in sleep would hold it; run side by side
+  at ff_085C_1v98 the two versions took 608 s and more than 1,200 s, and the
+  sleep current moved by 0.45% with the retention result unchanged. A larger
+  maximum step alone (20 ns) saved nothing, because the clock's edges, not the
+  step, bounded the time points. Every long bench now has a time limit of at
+  least three times its measured run.
+
+Extracted slice's storage nodes not found
+  With the drawn slice listed, the wake and sleep benches stopped on an
+  ``.ic syntax error``: the extracted vt_slice is flat, so the schematic's node
+  ``xslice.xc00.q`` is the net ``xc00_q``, and the sign-off command renames such
+  nodes only for a cell placed at the top of a deck, not inside the macro. The
+  bench writer names the slice's storage nodes as the extracted slice does, and
+  the read bench chooses the names from the netlist that it is given.
+
+Replica bitline heavier than a real column
+  On the schematic the replica's sense capacitance (RBL with its data-line
+  stub, 1 MHz AC) was 32.2 fF against 28.3 fF for bit 0's column 3 with its
+  data line, 13.8% heavy, because RBL also carries the detector's input gates.
+  Once the slice was drawn, bit 0's data line came out at 9.7 fF of wire
+  against its 4 fF estimate and the replica was 5.7% light. Then the detector's
+  pmos grew to 16 um for the self-timer, and with the dummy SA input still on
+  the stub the replica was 24% heavy, which ten replica cells had been chosen
+  to offset. The stub now ends at the write driver with no dummy SA input, the
+  detector's input taking its place, and its 3.5 fF of wire centres the
+  replica on a real column: 1.7 to 3.0% over the five corners, with eight
+  replica cells.

@@ -23,7 +23,7 @@ VDDC ->| vt_ctrl (hd)     |----------->| vt_dff x11                   |
    +----------------------+            |  WL[15:0], RWL           |       |
                                        v                          |       |
       +----------------------------------------------------------+--+    |
-      | 16 x 16 vt_bitcell: bit 3 | bit 2 | bit 1 | bit 0 | RBL (2 of 16 active)
+      | 16 x 16 vt_bitcell: bit 3 | bit 2 | bit 1 | bit 0 | RBL (8 of 16 active)
       +----------------------------------------------------------+--+
         vt_precharge x4, vt_colmux, vt_sa per bit; vt_wdrv per bit
                                        |
@@ -32,9 +32,20 @@ VDDC ->| vt_ctrl (hd)     |----------->| vt_dff x11                   |
                                     Q[3:0]
 ```
 
+The read slice, vt_slice (bit 0's four precharges, its column mux and sense amplifier, the replica
+detector and a 2 by 2 tile of bitcells), is drawn in Magic by layout/vt_slice.tcl and
+layout/vt_sense.tcl on the kit's device generators. It is 15.75 by 41.48 um (653.3 um^2), passes
+DRC in the kit's KLayout deck and Magic's full rules, and matches its schematic in LVS. Its own
+configuration, signoff/vt_slice.toml, holds the sense offset of the extracted slice alone, and
+every macro bench simulates the extracted slice with the rest of the array as schematic and
+estimated wire loads.
+
+![layout of vt_slice](doc/vt_slice_layout.png)
+
 The pins, the access and the sleep sequences are described in doc/datasheet.rst. The findings of
-the design review and their tests are in doc/design_review.rst, and the failures met on the way in
-doc/failures.rst.
+the design reviews and their tests are in doc/design_review.rst, the failures met on the way in
+doc/failures.rst, and the runs at the crossings of the specification's ranges in
+doc/crossings.rst.
 
 ## Results
 
@@ -132,7 +143,10 @@ as well as by cores. On a machine with 2 cores the same checks would take about 
 | Command | What it does |
 |---|---|
 | `make` | builds the controller's netlist, the macro and its benches, and runs the march at tt_025C_1v80 |
-| `make test` | the CI: builds everything, runs `signoff run` on each configuration in signoff/, prints signoff/pending and runs the project's own tests |
+| `make test` | the CI: builds everything, runs `signoff run` on each configuration in signoff/ side by side, prints signoff/pending and runs the project's own tests |
+| `make layout` | draws the read slice in Magic into build/layout/vt_slice.gds |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI (scripts/crossings.py), into build/crossings/report.md |
+| `make mismatch-ss` | the self-timer's 30-sample mismatch run at ss_m20C_1v62, outside CI |
 
 The sign-off command `signoff` is a tool the project needs. It is installed on the build machines
 and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed
@@ -145,8 +159,10 @@ figure and its reason.
 |---|---|
 | cells/ | one leaf subcircuit a file, each device with the reason for its size |
 | macro/ | the levels above the leaves: vt_slice, vt_colgroup, vt_array and vantram, with the estimated wire loads; vt_array and vantram are written by scripts/gen_macro.py |
+| layout/ | the Magic scripts that draw vt_slice and its sense cell; no GDS is kept |
 | rtl/ | the controller, vt_ctrl.sv |
-| benches/ | the macro benches (written by scripts/gen_benches.py, except read.py, offset.sp, rsnm.sp, wmargin.sp and bitcell.sp), and block benches under benches/block/ |
-| signoff/ | the locked limits, the project's configuration and the pending list |
-| scripts/ | synthesis, the netlist writer, the generators, the weak-cell shift and the run-time report |
+| benches/ | the macro benches (written by scripts/gen_benches.py, except read.py, sense_cap.py, rsnm.py, offset.sp, wmargin.sp and bitcell.sp), and block benches under benches/block/ |
+| signoff/ | the locked limits, the project's two configurations and the pending list |
+| scripts/ | synthesis, the netlist writer, the generators, the weak-cell shift, the crossings runner, the layout picture and the run-time report |
+| doc/ | the datasheet, the design review, the failures, the crossings and the picture of the slice (written by scripts/plot_layout.py) |
 | tests/ | the project's own tests, and the planted faults under tests/faults/ |
