@@ -204,9 +204,9 @@ checked by a run before the design or the benches were changed.
        run failed.
      - serious
      - Every long bench has a time limit of at least three times its measured
-       run; the sleep bench holds CLK low through its sleep window, which
-       roughly halves its run; the two configurations run side by side within
-       the memory bound.
+       run; the sleep bench holds CLK low through its sleep window (608 s
+       against more than 1,200 s, run side by side at ff_085C_1v98); the two
+       configurations run side by side within the memory bound.
      - the CI run's times in the README (``scripts/run_times.py``), against a
        budget of 300 CPU minutes and a longest run of 25 minutes
    * - S2

@@ -49,26 +49,36 @@ doc/crossings.rst.
 
 ## Results
 
-Every figure below comes from one run of the CI on this machine (8 cores), at commit 6febf63:
-`signoff run signoff/vantram.toml` over the five corners of the specification, which ended
-SIGNOFF OPEN with every miss on the pending list. Every figure is from
-the schematic with estimated wire loads. The read slice is not drawn yet, so no figure is from an
-extracted layout, and the Python model is not built yet, so none is from the model. The sense
-offset is untrimmed.
+The figures below come from one run of `.ci/run` on a clean clone of commit 61ab429 on this
+machine (8 cores), with an empty HOME. The read slice is simulated extracted in every macro bench
+and the rest of the macro from its schematic with estimated wire loads, so a figure marked
+"extracted" is from the macro with the extracted slice; the Python model is not built yet, so no
+figure is from the model. The sense offset is untrimmed.
+
+That run did not end green. Other simulations ran on the machine beside it, and the kernel killed
+the read bench's runs at ff_085C_1v98 and fs_m20C_1v62 for lack of memory, so the rows of the read
+bench had no value at those two corners and `signoff run signoff/vantram.toml` ended SIGNOFF FAIL.
+Those two runs were repeated alone in the same clone (`signoff sim signoff/vantram.toml read`) and
+their figures are in the tables, marked "rerun". Every other check of the run passed or stands on
+the pending list; the project's tests, run in the same clone, passed (39 tests).
+`signoff run signoff/vt_slice.toml` ended SIGNOFF PASS: DRC clean in the kit's KLayout deck and
+Magic's full rules, LVS matching (69 devices, 29 ports), the row slice_offset met and the planted
+layout fault caught.
 
 | Row of the specification | Limit | Result | Worst corner | From | Status |
 |---|---|---|---|---|---|
-| function_tt: march, bits wrong or not read | 0 | 0 of 256 | tt_025C_1v80 | schematic | met |
-| function: march at every corner | 0 | 0 of 256 at each corner | all five | schematic | met |
-| tcq: clock to valid Q | 6 ns | 3.25 ns (row tcq_schematic) | ss_m20C_1v62 | schematic | pending: slice not drawn |
-| tcq_stretch | 4 ns | 3.25 ns | ss_m20C_1v62 | schematic | stretch, not measured extracted |
-| bl_diff: differential of the 4-sigma weak cell at SAE | 100 mV | 771 mV (row bl_diff_schematic) | fs_m20C_1v62 | schematic | pending: slice not drawn |
-| offset: sense offset sigma, 30 samples | 10 mV | 4.36 mV (row offset_schematic) | tt_025C_1v80 | schematic | pending: slice not drawn |
-| wake: SLEEP falling to the first correct read | 40 ns | 35.9 ns | sf_085C_1v62 | schematic | met |
-| sleep_current | 2 uA | 0.029 uA | ff_085C_1v98 | schematic | met |
-| sleep_retention | 0 | 0 bits | ff_085C_1v98 | schematic | met |
-| active_power | 400 uW | 207 uW | tt_025C_1v80 | schematic | met |
-| rsnm_stretch | 150 mV | 244 mV | sf_085C_1v62 | schematic | stretch, met |
+| function_tt: march, bits wrong or not read | 0 | 0 of 256 | tt_025C_1v80 | extracted | met |
+| function: march at every corner | 0 | 0 of 256 at each corner | all five | extracted | met |
+| tcq: clock to valid Q | 6 ns | 3.22 ns | ss_m20C_1v62 | extracted | met |
+| tcq_stretch | 4 ns | 3.22 ns | ss_m20C_1v62 | extracted | stretch, met |
+| bl_diff: bitline differential of the 4-sigma weak cell at SAE | 100 mV | 236 mV (rerun) | fs_m20C_1v62 | extracted | met |
+| offset: sense offset sigma, 30 samples, tt | 10 mV | 4.92 mV | tt_025C_1v80 | extracted | met |
+| wake: SLEEP falling to the first correct read | 40 ns | 36.1 ns | sf_085C_1v62 | extracted | met |
+| sleep_current | 2 uA | 0.030 uA | ff_085C_1v98 | extracted | met |
+| sleep_retention | 0 | 0 bits | ff_085C_1v98 | extracted | met |
+| active_power | 400 uW | 254 uW | tt_025C_1v80 | extracted | met |
+| rsnm_stretch | 150 mV | 244 mV | sf_085C_1v62 | schematic cell | stretch, met |
+| slice_offset (the slice's own configuration) | 10 mV | 4.93 mV | tt_025C_1v80 | extracted slice alone | met |
 | model_agreement | 15% | none | | | pending: model not built |
 | logic_bench, logic_reset | 0 | none | | | pending: Icarus bench not built |
 | flow_violations, flow setup and hold slack | 0, 0 ns | none | | | pending: flow script not built |
@@ -77,66 +87,111 @@ Rows of the project's own, from the same run:
 
 | Row | Bound | Result | Worst corner |
 |---|---|---|---|
+| replica_cap_match (replica's sense capacitance against column 3 with its data line, 1 MHz AC) | 5% | 3.0% (rerun) | ff_085C_1v98 |
+| slice_extracted (wire capacitors inside the simulated vt_slice) | at least 1 | 345 | every corner |
+| timer_untracked_share (trip to SAE over WL rise to trip) | 0.5 | 0.39 | sf_085C_1v62 |
+| timer_dv_sae_row0 and row15, min and max (nominal cell, data lines) | 150 to 400 mV | 208 to 256 mV | ss and ff |
+| timer_read_errors (self-timer block bench) | 0 | 0 bits | every corner |
+| timer_mismatch_read_errors (30 samples at fs_m20C_1v62) | 0 | 0 bits in every sample | fs_m20C_1v62 |
 | opposite_read_errors (power bench, each read of the opposite data, another column) | 0 | 0 bits | every corner |
 | sleep_entry_errors (SLEEP 0.3, 1, 2, 2.7 and 3.5 ns after a write edge) | 0 | 0 bits | ss and fs cold |
 | address_errors (row numbers, and four values in one row) | 0 | 0 bits | tt and ss cold |
 | powerup_errors (supplies ramped with SLEEP low, then writes and reads) | 0 | 0 bits | every corner |
 | wake_gclk_pulse (shortest GCLK pulse after wake) | 9 ns | 10.01 ns | fs_m20C_1v62 |
 | wake_vvdd_min (VVDD during the first access after wake) | 90% | 97.3% | ff_085C_1v98 |
-| sleep_settled (drift of the sleep current over its 4 us window) | 5% | 2.8% | ff_085C_1v98 |
-| sleep_pin_current (A, D and WE held high in sleep) | 10 nA | 7 pA | ff_085C_1v98 |
+| sleep_settled (drift of the sleep current over its 4 us window) | 5% | 3.8% | ff_085C_1v98 |
+| sleep_pin_current (A, D and WE held high in sleep) | 10 nA | 8 pA | ff_085C_1v98 |
 | write_margin (static, fs cold) | 0 mV | 494 mV | fs_m20C_1v62 |
-| timer_read_errors (self-timer block bench) | 0 | 0 bits | every corner |
-| timer_dv_sae_row15 (nominal cell, row 15, stretch) | 180 mV | 425 mV | ss_m20C_1v62 |
 | bitcell_leakage | 3.7 nA | 0.074 nA | ff_085C_1v98 |
 
-In the same run the pins A, D and WE, held high in sleep, drew 7 pA together (row
-sleep_pin_current, at most 10 nA). So small a figure looks to the sign-off tool like one printed
-without its unit prefix, so the sleep bench tells the tool that it is printed as meant. The weak cell's read current is 0.62 to
-0.78 of the nominal cell's (the linearised figure is printed beside it). The differential at SAE is
-large, 425 to 1255 mV, because the word line ends about 0.6 ns after the detector's trip; the
-replica delay and the untracked delay are printed by the self-timer bench.
+The pins A, D and WE, held high in sleep, drew 8 pA together. So small a figure looks to the
+sign-off tool like one printed without its unit prefix, so the sleep bench tells the tool that it
+is printed as meant. The weak cell's read current is 0.62 to 0.78 of the nominal cell's (the
+linearised figure is printed beside it).
+
+The read is small-signal: the nominal cell's data-line differential at SAE is 208 to 256 mV over
+the five corners in the self-timer bench, against 425 to 673 mV before the self-timer was reworked,
+and the word line of a read falls 0.11 to 0.18 ns after the detector's trip. The weak cell's
+bitline differential at SAE is larger than its data-line differential (82 to 101 mV at tt, ss
+and sf, 80 and 113 mV in the reruns at fs and ff), because the column mux lies between them.
+
+### Mismatch of the self-timer
+
+The timer's 30-sample mismatch run at fs_m20C_1v62 is part of CI; `make mismatch-ss` runs the same
+at ss_m20C_1v62. Every sample read rows 0 and 15 right in both.
+
+| Figure | fs_m20C_1v62 (CI run) | ss_m20C_1v62 (`make mismatch-ss`, commit f7d2567) |
+|---|---|---|
+| replica delay, row 0: mean, sigma | 155 ps, 6.5 ps | 181 ps, 8.3 ps |
+| replica delay, row 15: mean, sigma | 155 ps, 8.8 ps | 181 ps, 10.5 ps |
+| nominal differential at SAE, row 0: mean, sigma | 227 mV, 28.3 mV | 221 mV, 23.9 mV |
+| nominal differential at SAE, row 15: mean, sigma | 220 mV, 21.7 mV | 217 mV, 18.8 mV |
+
+### Time step of the wake bench
+
+The latch comparators of vt_pgood decide in about 0.1 ns, so the wake bench was run with maximum
+steps from 16 ns down to 0.5 ns (scratch runs of benches/wake.sp through scripts/ngrun, with KLU,
+before the slice was drawn). No halving moved t_wake by as much as 0.2 ns, because the
+truncation-error control, not the maximum step, follows the comparators' decisions in the macro; a
+16 ns step gave the same run as 8 ns, since the clock's edges bind it. The wake bench keeps 8 ns.
+
+| Maximum step | t_wake, ss_m20C_1v62 (ns) | t_wake, ff_085C_1v98 (ns) |
+|---|---|---|
+| 16 ns | 35.771 | 33.477 |
+| 8 ns | 35.771 | 33.477 |
+| 4 ns | 35.785 | 33.468 |
+| 2 ns | 35.788 | 33.454 |
+| 1 ns | 35.738 | 33.459 |
+| 0.5 ns | 35.753 | 33.433 |
+
+The other macro benches keep a 2 ns maximum step; their figures are error counts, currents and
+powers, not times. The read bench and the self-timer bench tighten the truncation tolerance
+(`trtol=1`), because the default stepped across the 50 ps edges of the sense path.
 
 ### Run time
 
-The march was measured early, before the rest was built on it: a short march of four writes, a
-sleep and four reads (23 cycles, 460 ns) at ss_m20C_1v62 took 2,116 time points and 358 s with
-ngspice's default sparse solver, which extrapolates to 37 minutes for the whole march of 142
-cycles. With KLU (`.option klu`, set for every run in signoff/vantram.toml) the same short march
-took the same 2,204 time points at tt_025C_1v80 in 190 s against 346 s, and every run now uses it.
-
-In the CI run above, on 8 cores, the whole of `make test` took 29.4 minutes of wall time and
-197 minutes of CPU. Each run of ngspice is single-threaded, and these are the wall times of each
-bench's runs, from scripts/run_times.py:
+In the run above, `make test` took 58 minutes of wall time on 8 cores, with both configurations
+side by side. These are the wall times of each bench's runs, from scripts/run_times.py. Each run
+of ngspice is single-threaded, but in this run other simulations shared the machine, so runs
+outnumbered cores for much of it and a run's wall time overstates its CPU time: the march at
+tt_025C_1v80, run alone with the same netlist earlier, took 19.2 minutes, against the 35.8 minutes
+of its longest run here, and the sleep bench 11 minutes against 15.3.
 
 | Bench | Runs | Longest run (min) | All runs (min) |
 |---|---|---|---|
-| march | 5 | 19.2 | 91.7 |
-| sleep | 1 | 14.8 | 14.8 |
-| sleep_entry | 10 | 2.1 | 20.2 |
-| power | 5 | 3.1 | 13.7 |
-| wake | 5 | 2.6 | 12.2 |
-| address | 2 | 5.9 | 11.5 |
-| powerup | 5 | 1.7 | 7.7 |
-| read | 5 | 1.5 | 6.8 |
-| offset | 30 | 0.2 | 3.2 |
-| timer | 5 | 0.7 | 3.0 |
-| wmargin, rsnm, bitcell | 11 | 0.8 | 0.8 |
-| planted fault no_first_load (wake bench, five corners) | 5 | | 3.0 (wall time of all five) |
+| march | 5 | 35.8 | 170.4 |
+| sleep_entry | 10 | 3.3 | 30.1 |
+| timer_mc | 30 | 1.2 | 27.5 |
+| wake | 5 | 4.5 | 21.3 |
+| read | 5 | 6.3 | 20.1 |
+| power | 5 | 4.1 | 19.6 |
+| address | 2 | 8.5 | 16.8 |
+| sleep | 1 | 15.3 | 15.3 |
+| powerup | 5 | 2.8 | 12.4 |
+| offset (macro configuration) | 30 | 0.3 | 6.3 |
+| timer | 5 | 1.3 | 6.0 |
+| wmargin, rsnm, bitcell | 11 | 0.9 | 1.0 |
+| offset (slice configuration, beside DRC, LVS and its fault) | 30 | 3.0 | 20.3 |
+| planted fault no_first_load (wake bench, five corners) | 5 | | 3.5 (wall time of all five) |
 
-Each macro run of ngspice holds about 2.5 GB, so the Makefile bounds the parallel runs by memory
-as well as by cores. On a machine with 2 cores the same checks would take about 100 minutes.
+From runs alone on this machine (march 19.2 minutes a corner, sleep 11, the others as in the
+table's longest runs or less), the whole of CI needs about 235 CPU minutes, the march being the
+longest run. A machine of the same kind has been 2.3 times slower, so every long bench has a time
+limit of at least three times its run here. Each macro run of ngspice holds about 2.5 GB, so the
+Makefile bounds the parallel runs by memory as well as by cores, and nothing else may run beside
+the checks.
 
 ### Known limits of these figures
 
-- The macro benches run with a 2 ns maximum time step and ngspice's own error control. The latch
-  comparators of vt_pgood decide in about 0.1 ns, and in their block bench a coarse step moved
-  their threshold by up to 8% of VDD, so the wake figures carry that uncertainty in the VGOOD
-  threshold.
-- The rsnm bench opens the cell's loop with a copy of the bitcell's devices, which must be kept
-  in step with cells/vt_bitcell.spice.
-- The replica sense path (a whole vt_colmux, vt_wdrv and vt_sa on RBL) sits in the macro's top
-  level, not in vt_slice.
+- The slice is extracted for capacitance only, and only the slice is drawn: the other 14 rows of
+  bitline, bits 1 to 3, the replica column and the periphery carry estimated wire loads.
+- The weak-cell shift is applied to the product cell at row 15 of the array, outside the drawn
+  slice.
+- The replica's capacitance is matched at 1 MHz with RBL at VDD, where the detector's pmos is off;
+  during the swing its gate takes more charge (design review, finding T3).
+- The VGOOD comparator of vt_pgood trips at 87 to 91% of VDD over the corners in its block bench
+  (doc/crossings.rst), not at 90% exactly; the wake bench's row on VVDD during the first access
+  holds at 97% or more.
 
 ## Commands
 
