@@ -3,7 +3,7 @@ CONFIG := signoff/vantram.toml
 # each macro run of ngspice holds about 2.5 GB, so the runs at once are bounded by memory as well as cores
 JOBS := $(shell python3 -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int((gb - 2) // 2.6))))")
 
-.PHONY: all ctrl macro benches march layout mismatch-ss test crossings clean
+.PHONY: all ctrl macro benches march layout mismatch-ss test crossings area plots clean
 
 all: march
 
@@ -61,6 +61,16 @@ mismatch-ss:
 # each block's shortest bench at the crossings of the ranges, outside CI; results in build/crossings/report.md
 crossings: ctrl macro benches layout
 	python3 scripts/crossings.py --jobs $(JOBS)
+
+# the macro's area, estimated from the drawn slice; $(PYTHON_EXE) has the klayout module
+area: ctrl macro layout
+	$(PYTHON_EXE) scripts/area_estimate.py | tee build/area.txt
+
+# the datasheet's plots, from the figures of a whole run (RUN, by default this checkout's) named by LABEL
+RUN ?= build/signoff/vantram
+plots:
+	@test -n "$(LABEL)" || (echo "name the run: make plots LABEL='CI run of ...'"; exit 1)
+	python3 scripts/plot_datasheet.py --run $(RUN) --label "$(LABEL)" --out doc
 
 clean:
 	rm -rf build

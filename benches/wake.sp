@@ -88,7 +88,7 @@ vs_sleep s_sleep 0 pwl(0 {vdd} {4.1e-08+phase} {vdd} {4.1e-08+phase+1e-10} 0)
 
 .tran 2n 1.3e-07 0 8e-09 uic
 .control
-save v(q0) v(q1) v(q2) v(q3) v(xdut.lat) v(clk) v(ready) v(sleep) v(xdut.vvdd) v(vsup) v(vbench) i(vsupply) i(vcontrol) i(vbench) v(xdut.gclk) v(xdut.xctrl.awake)
+save v(q0) v(q1) v(q2) v(q3) v(xdut.lat) v(clk) v(ready) v(sleep) v(xdut.vvdd) v(vsup) v(vbench) i(vsupply) i(vcontrol) i(vbench) v(xdut.gclk) v(xdut.xctrl.awake) v(xdut.hdr_off) v(xdut.vgood) v(xdut.rgood) v(xdut.iso)
 let t_wake = 0
 let gclk_min = 1
 let vvdd_min = 2
@@ -117,6 +117,9 @@ while tries < 4
   let gclk_min = min(gclk_min, min(g_fall - g_rise, g_second - g_next))
   let vvdd_min = min(vvdd_min, v_first / rail)
   print phase done
+  if tries = 0
+    wrdata wake_waves.txt v(sleep) v(xdut.hdr_off) v(xdut.vvdd) v(xdut.vgood) v(xdut.rgood) v(xdut.iso) v(clk) v(xdut.gclk) v(ready) v(q0)
+  end
   let delay = t_awake - fall
   let falling = 1e-08 + 2e-08 * ceil((4.1e-08 + delay - 1e-08) / 2e-08)
   if tries = 0

@@ -274,6 +274,8 @@ WAKE_SPAN = 130e-9
 # the same run, because the clock's edges every 10 ns bind it; the comparators' decisions in vt_pgood
 # are followed by the truncation-error control, not by the maximum step.
 WAKE_STEP = 8e-9
+# waveforms of the first phase, in the run folder, for the datasheet's wake plot
+WAKE_WAVES = "wake_waves.txt"
 
 
 def wake():
@@ -295,7 +297,7 @@ def wake():
     lines.append(f"vs_sleep s_sleep 0 pwl(0 {{vdd}} {{{WAKE_FALL:.6g}+phase}} {{vdd}} {{{WAKE_FALL:.6g}+phase+{EDGE:g}}} 0)")
     lines += ["", ASLEEP, ".ic v(xdut.vvdd)=0"] + array_state(lambda word: 0b1111 if word == WAKE_WORD else 0)
     lines += ["", f".tran 2n {WAKE_SPAN:.6g} 0 {WAKE_STEP:g} uic", ".control",
-              f"save {SAVED} v(xdut.gclk) v(xdut.xctrl.awake)",
+              f"save {SAVED} v(xdut.gclk) v(xdut.xctrl.awake) v(xdut.hdr_off) v(xdut.vgood) v(xdut.rgood) v(xdut.iso)",
               "let t_wake = 0", "let gclk_min = 1", "let vvdd_min = 2", "let tries = 0",
               "let phase = 0",
               "while tries < 4",
@@ -321,6 +323,9 @@ def wake():
               "  let gclk_min = min(gclk_min, min(g_fall - g_rise, g_second - g_next))",
               "  let vvdd_min = min(vvdd_min, v_first / rail)",
               "  print phase done",
+              "  if tries = 0",
+              f"    wrdata {WAKE_WAVES} v(sleep) v(xdut.hdr_off) v(xdut.vvdd) v(xdut.vgood) v(xdut.rgood) v(xdut.iso) v(clk) v(xdut.gclk) v(ready) v(q0)",
+              "  end",
               "  let delay = t_awake - fall",
               f"  let falling = {PERIOD / 2:.6g} + {PERIOD:.6g} * ceil(({WAKE_FALL:.6g} + delay - {PERIOD / 2:.6g}) / {PERIOD:.6g})",
               "  if tries = 0",
