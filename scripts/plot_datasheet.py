@@ -62,7 +62,7 @@ def read_waves(path):
 
 
 def plot_tcq(plt, values, out, label):
-    tcq, netlist = per_corner(values, "tcq")
+    tcq, _ = per_corner(values, "tcq")
     figure, axes = plt.subplots(figsize=(5, 2.8), dpi=100)
     axes.bar(range(len(CORNERS)), tcq, color="#4a7ab0")
     axes.axhline(6, color="#b04a4a", linestyle="--", linewidth=1, label="limit 6 ns")
@@ -72,7 +72,7 @@ def plot_tcq(plt, values, out, label):
     axes.set_xticks(range(len(CORNERS)), CORNERS, fontsize=7)
     axes.set_ylabel("tcq (ns)")
     axes.set_ylim(0, 6.5)
-    axes.set_title(f"clock to valid Q, worst read ({netlist} slice; {label})", fontsize=8)
+    axes.set_title(f"clock to valid Q, worst read, macro with the extracted slice ({label})", fontsize=7)
     axes.legend(fontsize=7, loc="upper right")
     figure.tight_layout()
     figure.savefig(out / "plot_tcq.png")
@@ -80,16 +80,16 @@ def plot_tcq(plt, values, out, label):
 
 
 def plot_dv(plt, values, out, label):
-    row0, netlist = per_corner(values, "timer_dv_sae_row0")
+    row0, _ = per_corner(values, "timer_dv_sae_row0")
     row15, _ = per_corner(values, "timer_dv_sae_row15")
     transistors = worse(row0, row15)
     model, _ = per_corner(values, "model_dv_sae_min")
-    weak, weak_netlist = per_corner(values, "bl_diff")
+    weak, _ = per_corner(values, "bl_diff")
     x = range(len(CORNERS))
     figure, axes = plt.subplots(figsize=(5, 2.8), dpi=100)
-    axes.plot(x, transistors, "o-", color="#4a7ab0", label=f"transistors, nominal cell ({netlist})")
-    axes.plot(x, model, "s--", color="#b0904a", label="model, nominal cell")
-    axes.plot(x, weak, "^-", color="#4ab07a", label=f"transistors, 4-sigma weak cell ({weak_netlist} slice)")
+    axes.plot(x, transistors, "o-", color="#4a7ab0", label="nominal cell, data lines, timer block bench (schematic)")
+    axes.plot(x, model, "s--", color="#b0904a", label="nominal cell, model")
+    axes.plot(x, weak, "^-", color="#4ab07a", label="4-sigma weak cell, bitlines, macro with the extracted slice")
     axes.axhline(100, color="#b04a4a", linestyle="--", linewidth=1, label="weak-cell limit 100 mV")
     axes.set_xticks(list(x), CORNERS, fontsize=7)
     axes.set_ylabel("differential at SAE (mV)")
