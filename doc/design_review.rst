@@ -44,8 +44,9 @@ Findings of the first review
      - serious
      - The enable changes only at the falling-edge flop; ISO forces GCLK off
        once entry is done; READY still falls at once.
-     - Icarus sweep of SLEEP across CLK (pending ``ctrl_bench``); the
-       sleep-entry sweep on transistors (row ``sleep_entry_errors``)
+     - Icarus sweep of SLEEP across CLK in 10 ps steps (``ctrl_bench``, row
+       ``logic_bench``); the sleep-entry sweep on transistors (row
+       ``sleep_entry_errors``)
    * - 4
      - SLEEP 2.7 ns after a write edge at fs cold clamps the word line in
        mid-flip; the word reads back wrong after wake.
@@ -54,8 +55,8 @@ Findings of the first review
        when IDLE has fallen and risen again; entry waits for it unless VGOOD
        is low. VGOOD (rail) and RGOOD (replica bitline) are separate.
      - sleep-entry sweep at 0.3, 1, 2, 2.7 and 3.5 ns at ss and fs cold
-       (row ``sleep_entry_errors``); Icarus with IDLE lagging GCLK (pending
-       ``ctrl_bench``)
+       (row ``sleep_entry_errors``); Icarus with IDLE lagging GCLK
+       (``ctrl_bench``, row ``logic_bench``)
    * - 5
      - The weak-cell shift had the wrong sign, and setting delvto dropped the
        corner's own shift, so the "weak" cell was 4 sigma strong.
@@ -113,7 +114,8 @@ Findings of the first review
      - The awake latch is cleared whenever VGOOD is low; wake starts on the
        level.
      - power-up bench with SLEEP low, a write and a read (row
-       ``powerup_errors``); Icarus reset test (pending ``ctrl_bench``)
+       ``powerup_errors``); Icarus reset test (``ctrl_bench``, row
+       ``logic_reset``)
    * - 13
      - A pin held high in sleep could back-power the gated rail through a
        transmission-gate input.
@@ -149,7 +151,8 @@ Cases from a second reading
        so that access is performed and completes. CLK must fall once after
        SLEEP rises before the clock may stop (datasheet, Pins).
      - sleep-entry sweep on transistors (row ``sleep_entry_errors``);
-       Icarus sweep of SLEEP across CLK (pending ``ctrl_bench``)
+       Icarus sweep of SLEEP across CLK (``ctrl_bench``, row
+       ``logic_bench``)
    * - R2
      - The enable flop left set through a sleep with a stopped clock gives a
        false READY and an access without a CLK edge at wake; so does a
@@ -159,8 +162,8 @@ Cases from a second reading
        is low, and the enable flop and the busy record are held clear
        asynchronously while it is clear.
      - power-up bench with SLEEP low (row ``powerup_errors``); stopped-clock
-       and power-up cases with the flop at 1 in Icarus (pending
-       ``ctrl_bench``)
+       and power-up cases with the flop at 1 in Icarus (``ctrl_bench``, rows
+       ``logic_bench`` and ``logic_reset``)
    * - R3
      - In a physical checkerboard the data depends only on A2 and A0, so a
        decoder that aliases words (A5 tied low, say) passes the march.

@@ -44,8 +44,8 @@ estimated wire loads.
 
 The pins, the access and the sleep sequences are described in doc/datasheet.rst. The findings of
 the design reviews and their tests are in doc/design_review.rst, the failures met on the way in
-doc/failures.rst, and the runs at the crossings of the specification's ranges in
-doc/crossings.rst.
+doc/failures.rst, the runs at the crossings of the specification's ranges in
+doc/crossings.rst, and the controller's Icarus testbench in doc/ctrl_bench.rst.
 
 ## Results
 
@@ -80,7 +80,7 @@ layout fault caught.
 | rsnm_stretch | 150 mV | 244 mV | sf_085C_1v62 | schematic cell | stretch, met |
 | slice_offset (the slice's own configuration) | 10 mV | 4.93 mV | tt_025C_1v80 | extracted slice alone | met |
 | model_agreement | 15% | none | | | pending: model not built |
-| logic_bench, logic_reset | 0 | none | | | pending: Icarus bench not built |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown samples (`signoff sim` of ctrl_bench, not from the CI run) | tt_025C_1v80 | RTL and Yosys netlist in Icarus | met |
 | flow_violations, flow setup and hold slack | 0, 0 ns | none | | | pending: flow script not built |
 
 Rows of the project's own, from the same run:
@@ -216,8 +216,8 @@ figure and its reason.
 | macro/ | the levels above the leaves: vt_slice, vt_colgroup, vt_array and vantram, with the estimated wire loads; vt_array and vantram are written by scripts/gen_macro.py |
 | layout/ | the Magic scripts that draw vt_slice and its sense cell; no GDS is kept |
 | rtl/ | the controller, vt_ctrl.sv |
-| benches/ | the macro benches (written by scripts/gen_benches.py, except read.py, sense_cap.py, rsnm.py, offset.sp, wmargin.sp and bitcell.sp), and block benches under benches/block/ |
+| benches/ | the macro benches (written by scripts/gen_benches.py, except read.py, sense_cap.py, rsnm.py, offset.sp, wmargin.sp and bitcell.sp), block benches under benches/block/, and the controller's Icarus testbench under benches/ctrl/ with its runner ctrl_bench.py |
 | signoff/ | the locked limits, the project's two configurations and the pending list |
 | scripts/ | synthesis, the netlist writer, the generators, the weak-cell shift, the crossings runner, the layout picture and the run-time report |
-| doc/ | the datasheet, the design review, the failures, the crossings and the picture of the slice (written by scripts/plot_layout.py) |
+| doc/ | the datasheet, the design review, the failures, the crossings, the controller's testbench and the picture of the slice (written by scripts/plot_layout.py) |
 | tests/ | the project's own tests, and the planted faults under tests/faults/ |
