@@ -342,7 +342,7 @@ module vt_ctrl_case #(
         end
   endtask
 
-  // IDLE falls lag after GCLK rises and rises again restore after it
+  // IDLE lag, restore and clock period of each setting
   task automatic idle_setting(input int setting);
     case (setting)
       0: begin idle_lag = 1.0; restore = 5.0; period = 20.0; end
