@@ -1,13 +1,18 @@
 Vantram datasheet
 =================
 
-Vantram is a 64-word by 4-bit single-port SRAM macro on SKY130. It reads by
-small-signal sensing, with the sense enable timed by a replica bitline, and it
-sleeps with its array powered and its periphery cut off by a PMOS header.
+Vantram is a 64-word by 4-bit single-port SRAM macro on SKY130 for always-on
+logic. It reads by small-signal sensing, with the sense enable timed by a
+replica bitline, and it sleeps with its array powered and its periphery cut
+off by a PMOS header. It reads and writes at 50 MHz from 1.62 to 1.98 V and
+from -20 to 85 C.
+
 The read slice (bit 0's precharges, column mux and sense amplifier, the
 replica detector and a 2 by 2 tile of bitcells) is drawn and extracted; the
 rest of the macro is simulated from its schematic with estimated wire loads.
-The macro's area is not known yet.
+Every figure below says whether it comes from the macro with the extracted
+slice, from a block bench on the schematic, or from the model, and names the
+run that made it.
 
 Pins
 ----
@@ -40,7 +45,8 @@ Pins
    * - READY
      - out
      - Falls at once when SLEEP rises; rises at a falling edge of CLK once a
-       read would be right.
+       read would be right, or at once when a SLEEP pulse ends before the
+       falling edge that would close the clock gate.
    * - VDD, VSS
      -
      - The rail, 1.62 to 1.98 V.
@@ -72,28 +78,112 @@ replica bitline is restored. A write holds the word line for the replica delay
 plus an extension of at least three times the cell's flip time at
 fs_m20C_1v62, and does not fire the sense amplifiers.
 
-Sleep entry waits until no access is enabled or in flight, then raises the
-word line clamps and the isolation, then turns the header off. Wake turns the
-header on with a soft start while the periphery is held idle with both
-precharges on and the output latches cleared; the macro is awake once VVDD is
-above 90% of VDD with the header's last stage on and the replica bitline is
-precharged. READY rises at the next falling edge of CLK.
+All 16 cells of the selected row are read on every access, and the mux passes
+one column of each bit. On a write the other 12 columns of the row see a read.
 
-Sense offset
+Sleep and wake
+--------------
+
+When SLEEP rises, READY falls at once. At the next falling edge of CLK the
+clock gate's enable clears, so no access starts after the rising edge that
+follows. Once no access is in flight (the controller's busy record is clear),
+or at once if VGOOD is low, the controller raises CLAMP (word line clamps on)
+and ISO (Q low, GCLK forced off), then HDR_OFF, which turns the header off.
+No CLK edge is needed after the first falling one, so the clock may stop high
+or low.
+
+When SLEEP falls, HDR_OFF falls and VVDD soft-starts while CLAMP, ISO and PRST
+hold the periphery idle with both precharges on and the output latches
+cleared. VGOOD rises when VVDD passes 87 to 91% of VDD (over the corners) with
+the header's last stage on, and RGOOD when the replica bitline is precharged.
+The controller then sets its awake latch and releases CLAMP, ISO and PRST.
+READY rises at the next falling edge of CLK, and the access edge after it is
+the first that the macro takes. The worst clock phase costs 1.5 periods from
+RGOOD to that edge. The wake time t_wake runs from SLEEP falling to valid Q of
+the first read.
+
+.. image:: plot_wake.png
+   :width: 420
+
+The plot shows the wake bench's first clock phase at tt_025C_1v80 in the macro
+with the extracted slice; the run is named on the plot.
+
+Timing and electrical figures
+-----------------------------
+
+The per-corner figures are in the tables below, written by
+``scripts/plot_datasheet.py`` from the figures of one whole sign-off run. The
+setup and hold of A, D and WE are taken at a 10% push-out of the input
+register's clock-to-Q, for both data edges, at the CLK pin. The clock gate
+delays GCLK by about 0.3 ns, so data may still change shortly after CLK
+rises: a negative setup is the true figure. tcq is the worst read of both data
+values from the CLK pin to Q at half the rail.
+
+.. include:: datasheet_figures.rst
+
+.. image:: plot_tcq.png
+   :width: 420
+
+.. image:: plot_dv_sae.png
+   :width: 420
+
+Sense margin
 ------------
 
-The sense amplifier's offset is untrimmed.
+The sense amplifier's offset is untrimmed. Its sigma comes from 30 fixed-seed
+mismatch samples of the extracted slice at tt_025C_1v80; the model predicts it
+at every corner from the input pair's and the latch's sensitivities and the
+kit's mismatch. The differential at sense enable of the nominal cell comes
+from the self-timer's block bench, and that of a cell 4 sigma weak in read
+current from the macro with the extracted slice. The sense noise is an
+estimate: ngspice has no periodic noise analysis, so it is the input-referred
+noise of a .noise analysis of the amplifier biased as at sense enable, before
+the latch regenerates.
+
+Area
+----
+
+The read slice is 15.75 um wide and 41.48 um tall (653.3 um^2). The rest of
+the macro is not drawn, so its area is an estimate (``make area``,
+``scripts/area_estimate.py``): the array at the drawn tile's pitch, each bit's
+column periphery at the drawn slice's area, the undrawn periphery from its
+gate width at two densities (the kit's standard cells and the drawn slice),
+and the controller's standard cells at half density. The estimate does not
+count the wiring between blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 25 45
+
+   * - Part
+     - Area (um^2, estimate)
+     - Basis
+   * - array
+     - 2,162
+     - 272 cells at 7.95 um^2 (2.20 by 3.60 um)
+   * - column periphery
+     - 2,359
+     - 4 bits at the slice's 589.7 um^2 outside its tile
+   * - other periphery
+     - 2,240 to 9,508
+     - 1,464 um of gate width at 1.53 to 6.50 um^2 per um
+   * - controller
+     - 308
+     - 18 standard cells
+   * - macro
+     - 7,069 to 14,337
+     - sum of the above, without the wiring between blocks
 
 Layout
 ------
 
 The read slice is drawn in Magic from the kit's device generators
-(``layout/vt_slice.tcl`` and ``layout/vt_sense.tcl``, ``make layout``). It is
-15.75 um wide and 41.48 um tall (653.3 um^2). The bitcells are drawn under logic
-rules at a 2.20 um column pitch, and the precharges and the column mux are
-pitch-matched to them. The sense amplifier's input pair is a cross quad with a
-dummy at each end, its latch pairs are interdigitated, and the wiring of each
-differential pair mirrors about the amplifier's axis.
+(``layout/vt_slice.tcl`` and ``layout/vt_sense.tcl``, ``make layout``). The
+bitcells are drawn under logic rules at a 2.20 um column pitch, and the
+precharges and the column mux are pitch-matched to them. The sense
+amplifier's input pair is a cross quad with a dummy at each end, its latch
+pairs are interdigitated, and the wiring of each differential pair mirrors
+about the amplifier's axis.
 
 .. image:: vt_slice_layout.png
    :width: 300
