@@ -119,6 +119,65 @@ def plot_wake(plt, waves, out, label):
     plt.close(figure)
 
 
+def statistic(values, row, corner):
+    """A mismatch row's figure at one corner, whose place reads like 'tt_025C_1v80, sigma of 30 samples'."""
+    found = [value for (name, where), (value, _) in values.items() if name == row and where.startswith(corner + ",")]
+    if len(found) != 1:
+        raise ValueError(f"row {row} has {len(found)} statistics at {corner}")
+    return found[0]
+
+
+def table(title, header, lines):
+    widths = " ".join(["20"] + [str(80 // (len(header) - 1))] * (len(header) - 1))
+    text = [f".. list-table:: {title}", "   :header-rows: 1", f"   :widths: {widths}", ""]
+    for line in [header] + lines:
+        text.append(f"   * - {line[0]}")
+        text += [f"     - {cell}" for cell in line[1:]]
+    return text + [""]
+
+
+def write_tables(values, path, label):
+    """The datasheet's per-corner tables, as reStructuredText for an include."""
+    setup, _ = per_corner(values, "input_setup")
+    hold, _ = per_corner(values, "input_hold")
+    tcq, _ = per_corner(values, "tcq")
+    wake, _ = per_corner(values, "wake")
+    weak, _ = per_corner(values, "bl_diff")
+    row0, _ = per_corner(values, "timer_dv_sae_row0")
+    row15, _ = per_corner(values, "timer_dv_sae_row15")
+    model, _ = per_corner(values, "model_dv_sae_min")
+    error, _ = per_corner(values, "model_agreement")
+    rep_model, _ = per_corner(values, "model_rep_sigma")
+    offset_model, _ = per_corner(values, "model_offset_sigma")
+    noise, _ = per_corner(values, "model_noise_estimate")
+    nominal = worse(row0, row15)
+
+    text = [f".. written by scripts/plot_datasheet.py from the {label}; do not edit", ""]
+    text += table("Timing (macro with the extracted slice; setup and hold from the input register's block bench, schematic)",
+                  ["Corner", "Setup (ns)", "Hold (ns)", "tcq (ns)", "t_wake (ns)"],
+                  [[corner, f"{setup[i]:.2f}", f"{hold[i]:.2f}", f"{tcq[i]:.2f}", f"{wake[i]:.1f}"] for i, corner in enumerate(CORNERS)])
+    text += table("Differential at sense enable, worse of rows 0 and 15",
+                  ["Corner", "Weak cell, bitlines (mV, extracted slice)", "Nominal cell, data lines (mV, timer bench)",
+                   "Nominal cell, model (mV)", "Model error (%)"],
+                  [[corner, f"{weak[i]:.0f}", f"{nominal[i]:.0f}", f"{model[i]:.0f}", f"{error[i]:.1f}"] for i, corner in enumerate(CORNERS)])
+    offset = {"tt_025C_1v80": statistic(values, "offset", "tt_025C_1v80")}
+    rep = {"fs_m20C_1v62": max(statistic(values, "timer_rep_sigma_row0", "fs_m20C_1v62"),
+                               statistic(values, "timer_rep_sigma_row15", "fs_m20C_1v62")) * 1e3}
+    text += table("Mismatch and noise: transistors from 30 fixed-seed samples where CI runs them, the model at every corner",
+                  ["Corner", "Offset sigma, transistors (mV, extracted slice)", "Offset sigma, model (mV)",
+                   "Replica delay sigma, transistors (ps, timer bench)", "Replica delay sigma, model (ps)",
+                   "Input noise, .noise estimate (uV rms)"],
+                  [[corner, f"{offset[corner]:.2f}" if corner in offset else "not run", f"{offset_model[i]:.2f}",
+                    f"{rep[corner]:.1f}" if corner in rep else "not run", f"{rep_model[i]:.1f}", f"{noise[i]:.0f}"]
+                   for i, corner in enumerate(CORNERS)])
+    power = values[("active_power", "tt_025C_1v80")][0]
+    sleep = values[("sleep_current", "ff_085C_1v98")][0]
+    text += table("Supply (macro with the extracted slice)", ["Figure", "Corner", "Value"],
+                  [["active power, 50 MHz, reads and writes alternating", "tt_025C_1v80", f"{power:.0f} uW"],
+                   ["sleep current, controller excluded", "ff_085C_1v98", f"{sleep * 1e3:.0f} nA"]])
+    Path(path).write_text("\n".join(text))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", required=True, help="a whole run's folder, such as build/signoff/vantram")
@@ -139,6 +198,10 @@ def main():
     plot_tcq(plt, values, out, args.label)
     plot_dv(plt, values, out, args.label)
     plot_wake(plt, waves, out, args.label)
+    try:
+        write_tables(values, out / "datasheet_figures.rst", args.label)
+    except (KeyError, ValueError) as error:
+        sys.exit(f"plot_datasheet: {error}")
 
 
 if __name__ == "__main__":

@@ -24,7 +24,14 @@ def full_rows():
     for index, corner in enumerate(plot_datasheet.CORNERS):
         rows += [("tcq", corner, 2 + index, "extracted"), ("bl_diff", corner, 200 + index, "extracted"),
                  ("timer_dv_sae_row0", corner, 210, "schematic"), ("timer_dv_sae_row15", corner, 220 - index, "schematic"),
-                 ("model_dv_sae_min", corner, 230, "schematic")]
+                 ("model_dv_sae_min", corner, 230, "schematic"), ("input_setup", corner, -0.1, "schematic"),
+                 ("input_hold", corner, 0.2, "schematic"), ("wake", corner, 35, "schematic"),
+                 ("model_agreement", corner, 3, "schematic"), ("model_rep_sigma", corner, 7, "schematic"),
+                 ("model_offset_sigma", corner, 5, "schematic"), ("model_noise_estimate", corner, 300, "schematic")]
+    rows += [("offset", '"tt_025C_1v80, sigma of 30 samples"', 4.9, "schematic"),
+             ("timer_rep_sigma_row0", '"fs_m20C_1v62, sigma of 30 samples"', 0.0065, "schematic"),
+             ("timer_rep_sigma_row15", '"fs_m20C_1v62, sigma of 30 samples"', 0.0088, "schematic"),
+             ("active_power", "tt_025C_1v80", 254, "schematic"), ("sleep_current", "ff_085C_1v98", 0.03, "schematic")]
     return rows
 
 
@@ -69,3 +76,16 @@ def test_plots_are_written(tmp_path):
     sys.argv = ["plot_datasheet.py", "--run", str(run), "--label", "test", "--out", str(out)]
     plot_datasheet.main()
     assert sorted(path.name for path in out.glob("*.png")) == ["plot_dv_sae.png", "plot_tcq.png", "plot_wake.png"]
+    tables = (out / "datasheet_figures.rst").read_text()
+    assert "written by scripts/plot_datasheet.py from the test" in tables
+    # the worse replica sigma of rows 0 and 15, in ps, and the statistic only at its corner
+    assert "     - 8.8\n" in tables
+    assert tables.count("not run") == 8
+
+
+def test_statistic_needs_its_corner(tmp_path):
+    write_run(tmp_path, full_rows())
+    values = plot_datasheet.read_values(tmp_path / "spec" / "values.csv")
+    assert plot_datasheet.statistic(values, "offset", "tt_025C_1v80") == 4.9
+    with pytest.raises(ValueError, match="0 statistics"):
+        plot_datasheet.statistic(values, "offset", "ss_m20C_1v62")
