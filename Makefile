@@ -3,7 +3,7 @@ CONFIG := signoff/vantram.toml
 # each macro run of ngspice holds about 2.5 GB, so the runs at once are bounded by memory as well as cores
 JOBS := $(shell python3 -c "import os; gb = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)), int((gb - 2) // 2.6))))")
 
-.PHONY: all ctrl macro benches march layout mismatch-ss test crossings clean
+.PHONY: all ctrl flow macro benches march layout mismatch-ss test crossings clean
 
 all: march
 
@@ -15,6 +15,10 @@ build/ctrl/vt_ctrl.json: rtl/vt_ctrl.sv scripts/synth_ctrl.tcl
 
 build/ctrl/vt_ctrl.spice: build/ctrl/vt_ctrl.json scripts/netlist_spice.py
 	python3 scripts/netlist_spice.py $< $(HD_SPICE) --top vt_ctrl -o $@
+
+# the controller through the kit's OpenROAD flow, the same run as the ctrl_flow bench
+flow:
+	python3 scripts/ctrl_flow.py build/flow
 
 macro: macro/vt_array.spice macro/vantram.spice
 
