@@ -197,3 +197,25 @@ Replica bitline heavier than a real column
   detector's input taking its place, and its 3.5 fF of wire centres the
   replica on a real column: 1.7 to 3.0% over the five corners, with eight
   replica cells.
+
+Kept controller cells left off the power grid
+  In the first routed controller the seven cells kept from the RTL had no
+  supply connection. The flow's PDN step runs global_connect, which skips
+  instances marked dont_touch (ODB-0383), so their VPWR, VGND, VPB and VNB
+  pins stayed open in the DEF while routing and timing were clean. The cells
+  are now released before the PDN step and marked again after it, and the
+  timing script fails the run on any open supply pin.
+
+Controller handshake missed setup at the slow corner
+  With IDLE as an ideal clock rising 2.0 ns after CLK, request to acknowledge
+  missed setup by 0.344 ns at ss_n40C_1v60. GCLK reached request 1.21 ns after
+  CLK through the clock tree, the gate and gclk_driver, and the ideal IDLE edge
+  carried none of that delay, although IDLE follows GCLK. The path is now held
+  to 2.5 ns from request's clock pin (``set_max_delay -ignore_clock_latency``)
+  against IDLE's earliest return of 2.69 ns at ff_085C_1v98, which leaves
+  1.128 ns of slack at the slow corner.
+
+Delay cells as the controller's port buffers
+  The flow's buffer_ports chose clkdlybuf4s15_1 for SLEEP, VGOOD, RGOOD, READY
+  and HDR_OFF, which delays READY's fall after SLEEP rises. The flow now names
+  buf_2 as the port buffer.

@@ -44,8 +44,8 @@ estimated wire loads.
 
 The pins, the access and the sleep sequences are described in doc/datasheet.rst. The findings of
 the design reviews and their tests are in doc/design_review.rst, the failures met on the way in
-doc/failures.rst, and the runs at the crossings of the specification's ranges in
-doc/crossings.rst.
+doc/failures.rst, the runs at the crossings of the specification's ranges in
+doc/crossings.rst, and the controller's OpenROAD flow and its constraints in doc/ctrl_flow.rst.
 
 ## Results
 
@@ -81,7 +81,7 @@ layout fault caught.
 | slice_offset (the slice's own configuration) | 10 mV | 4.93 mV | tt_025C_1v80 | extracted slice alone | met |
 | model_agreement | 15% | none | | | pending: model not built |
 | logic_bench, logic_reset | 0 | none | | | pending: Icarus bench not built |
-| flow_violations, flow setup and hold slack | 0, 0 ns | none | | | pending: flow script not built |
+| flow_violations, flow setup and hold slack | 0, 0 ns | not in that run; 0 markers, 1.128 ns setup, 0.291 ns hold from `signoff sim signoff/vantram.toml ctrl_flow` on 8767a04 | slow (setup), fast (hold) | routed controller, extracted | met |
 
 Rows of the project's own, from the same run:
 
@@ -202,6 +202,7 @@ the checks.
 | `make layout` | draws the read slice in Magic into build/layout/vt_slice.gds |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI (scripts/crossings.py), into build/crossings/report.md |
 | `make mismatch-ss` | the self-timer's 30-sample mismatch run at ss_m20C_1v62, outside CI |
+| `make flow` | the controller through the kit's OpenROAD flow and its timing at the slow and fast corners, into build/flow (the ctrl_flow bench's run) |
 
 The sign-off command `signoff` is a tool the project needs. It is installed on the build machines
 and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed
@@ -216,8 +217,9 @@ figure and its reason.
 | macro/ | the levels above the leaves: vt_slice, vt_colgroup, vt_array and vantram, with the estimated wire loads; vt_array and vantram are written by scripts/gen_macro.py |
 | layout/ | the Magic scripts that draw vt_slice and its sense cell; no GDS is kept |
 | rtl/ | the controller, vt_ctrl.sv |
+| flow/ | the controller's OpenROAD flow configuration, its SDC and the flow's hook scripts |
 | benches/ | the macro benches (written by scripts/gen_benches.py, except read.py, sense_cap.py, rsnm.py, offset.sp, wmargin.sp and bitcell.sp), and block benches under benches/block/ |
 | signoff/ | the locked limits, the project's two configurations and the pending list |
-| scripts/ | synthesis, the netlist writer, the generators, the weak-cell shift, the crossings runner, the layout picture and the run-time report |
-| doc/ | the datasheet, the design review, the failures, the crossings and the picture of the slice (written by scripts/plot_layout.py) |
+| scripts/ | synthesis, the flow runner, the netlist writer, the generators, the weak-cell shift, the crossings runner, the layout picture and the run-time report |
+| doc/ | the datasheet, the design review, the failures, the crossings, the controller's flow and the picture of the slice (written by scripts/plot_layout.py) |
 | tests/ | the project's own tests, and the planted faults under tests/faults/ |
