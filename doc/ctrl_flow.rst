@@ -182,5 +182,7 @@ commit 8767a04:
 The bench prints ``route_violations = 0``, ``setup_slack_ns = 1.1276`` and
 ``hold_slack_ns = 0.2908``. The worst setup path is request to acknowledge
 at the slow corner, and the worst hold path is request to itself at the fast
-corner. The run took 69 s of wall time on this machine with NUM_CORES = 2,
-most of it on one core, and the bench has a limit of 5 minutes.
+corner. The bench's runs took 69 and 83 s of wall time on an 8-core machine
+(load average near 2 from other work) with NUM_CORES = 2, most of it on one
+core (67 and 81 s of user time), and two runs of ``make flow`` took 77 and
+79 s with the same figures. The bench has a limit of 5 minutes.

@@ -80,7 +80,7 @@ def route_violations(logs, reports):
     return count
 
 
-def corner_slack(work, results, corner, libraries):
+def corner_slack(work, results, corner, libraries, openroad):
     if len(libraries) != 1:
         fail(f"corner {corner} has {len(libraries)} Liberty files, expected one")
     env = dict(os.environ,
@@ -93,7 +93,7 @@ def corner_slack(work, results, corner, libraries):
             fail(f"{env[name]} is missing")
     log = work / f"sta_{corner}.log"
     with open(log, "w") as stream:
-        status = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit",
+        status = subprocess.run([openroad, "-no_init", "-no_splash", "-threads", "1", "-exit",
                                  str(FLOW_DIR / "signoff_sta.tcl")],
                                 cwd=work, env=env, stdout=stream, stderr=subprocess.STDOUT).returncode
     text = log.read_text(errors="replace")
@@ -139,10 +139,12 @@ def main():
     results = work / "results" / PLATFORM / DESIGN / "base"
     violations = route_violations(logs, reports)
 
+    # the flow's own OpenROAD, one thread
+    openroad = make_variable(work, "OPENROAD_EXE")[0]
     slacks = {}
     for corner in make_variable(work, "CORNERS"):
         libraries = make_variable(work, f"{corner.upper()}_LIB_FILES")
-        slacks[corner] = corner_slack(work, results, corner, libraries)
+        slacks[corner] = corner_slack(work, results, corner, libraries, openroad)
         print(f"{corner}: setup {slacks[corner]['max']:.4f} ns, hold {slacks[corner]['min']:.4f} ns")
     if set(slacks) != {"slow", "fast"}:
         fail(f"corners {sorted(slacks)}, expected slow and fast")
