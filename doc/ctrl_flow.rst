@@ -66,8 +66,8 @@ through the gate.
 
 IDLE returns from the macro 2.69 to 2.71 ns after GCLK at ff_085C_1v98 (the
 four accesses of the timer bench, printed one by one from that bench's deck)
-and 5.4 ns after it at ss_m20C_1v62. Acknowledge must take the request toggled
-by the same GCLK edge. Because IDLE follows GCLK, whose delay through the gate
+and about 5.3 ns after it at ss_m20C_1v62. Acknowledge must take the request
+toggled by the same GCLK edge. Because IDLE follows GCLK, whose delay through the gate
 an ideal waveform does not carry, the path into the idle clock is held by
 ``set_max_delay 2.5 -ignore_clock_latency``, counted from request's own clock
 pin. The slower return at the slow corner is not used.

@@ -5,10 +5,10 @@ set period 20.0
 # clocks
 create_clock -name clk -period $period -waveform {0 10} [get_ports CLK]
 
-# IDLE rises 2.69 to 2.71 ns after GCLK at ff_085C_1v98 and 5.4 ns after it at ss_m20C_1v62 (timer
-# bench), and acknowledge must then take the request toggled by that GCLK edge. IDLE follows GCLK, whose
-# delay through the gate an ideal waveform does not carry, so the idle clock rises 2.5 ns after CLK and
-# the path into it is held to 2.5 ns from request's own clock pin.
+# IDLE rises 2.69 to 2.71 ns after GCLK at ff_085C_1v98 and about 5.3 ns after it at ss_m20C_1v62
+# (timer bench), and acknowledge must then take the request toggled by that GCLK edge. IDLE follows
+# GCLK, whose delay through the gate an ideal waveform does not carry, so the idle clock rises 2.5 ns
+# after CLK and the path into it is held to 2.5 ns from request's own clock pin.
 create_clock -name idle -period $period -waveform {2.5 12.5} [get_ports IDLE]
 set_max_delay 2.5 -ignore_clock_latency -to [get_clocks idle]
 
