@@ -35,6 +35,8 @@ PERIOD = 20e-9
 SA_DEVICES = {"xinp": "nfet", "xinn": "nfet", "xnl": "nfet", "xnlb": "nfet", "xpl": "pfet", "xplb": "pfet"}
 CELL_DEVICES = {"xpgl": "nfet", "xpdl": "nfet"}
 DETECTOR_DEVICES = {"xtn": "nfet", "xtp": "pfet"}
+WL_DRIVER_DEVICES = {"xnc": "nfet", "xnb": "nfet", "xna": "nfet", "xpc": "pfet", "xdn": "nfet", "xdp": "pfet"}
+WL_DRIVERS = ("xwd", "xrwd")
 KIT_CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtp_1",
              "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__lpflow_inputiso1p_1")
 RUN_TIMES = {}
@@ -273,8 +275,38 @@ def read_deck(header, netlist, cells):
 
 def timer_deck(header, netlist, cells, replica):
     lines = group_deck(header, netlist, cells, "model: replica load and untracked delay", {0: READS[0]}, replica)
-    lines += ["save v(VDD) v(RBL) i(vsink) v(DET) v(SAE) v(RWL) v(WL0)", "run", "set wr_singlescale", "set wr_vecnames",
-              "wrdata timer.txt v(RBL) i(vsink) v(DET) v(SAE) v(RWL) v(WL0)"]
+    lines += ["save v(VDD) v(RBL) i(vsink) v(DET) v(SAE) v(RWL) v(WL0) v(WLEN)", "run", "set wr_singlescale",
+              "set wr_vecnames", "wrdata timer.txt v(RBL) i(vsink) v(DET) v(SAE) v(RWL) v(WL0) v(WLEN)"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+# word-line skew
+
+def skew_deck(header, netlist, wlen_time, wlen_level, vdd):
+    """Row 0's and the replica's word-line drivers with their loads, on WLEN as the timer block run drove it.
+
+    Each driver device is stepped in turn, and the change of the replica word line's
+    lag behind the row's is printed, since the trip follows RWL and t_rep starts at WL0.
+    """
+    points = " ".join(f"{t:.5g} {v:.5g}" for t, v in zip(wlen_time, wlen_level))
+    lines = opening("model: word-line driver sensitivities", header, netlist)
+    lines += ["vsupply supply 0 {vdd}", "rvdd supply VDD 1", "rvvdd supply VVDD 1", "vground VSS 0 0",
+              f"vwlen WLEN 0 pwl({points})",
+              "xwd VVDD VVDD WLEN WL0 VVDD VDD VSS vt_wldrv", "cwl0 WL0 0 8f",
+              "xrwd VVDD VVDD WLEN RWL VVDD VDD VSS vt_wldrv", "crwl RWL 0 8f"]
+    # 13 cells of the other bits and 4 of bit 0 on the row, 15 cells and the active replica cells on RWL
+    lines += [f"xrow{cell} VVDD VVDD WL0 VDD VSS vt_bitcell" for cell in range(17)]
+    lines += [f"xrl{cell} VVDD VVDD RWL VDD VSS vt_bitcell" for cell in range(15)]
+    lines += [f"xrc{cell} VDD RWL VDD VSS vt_rbitcell" for cell in range(K)]
+    half = f"{vdd / 2:.6g}"
+    measure = [f"tran 1p {wlen_time[-1]:.6g}", f"meas tran t_row when v(WL0)={half} rise=1",
+               f"meas tran t_replica when v(RWL)={half} rise=1"]
+    lines += [".control"] + measure + ["let lag = t_replica - t_row", "print lag"]
+    for driver in WL_DRIVERS:
+        for device, kind in WL_DRIVER_DEVICES.items():
+            lines += shift_lines(f"{driver}.{device}", kind, STEP) + measure
+            lines += [f"let lag_{driver}_{device} = t_replica - t_row", f"print lag_{driver}_{device}"]
+            lines += shift_lines(f"{driver}.{device}", kind, -STEP)
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -283,7 +315,7 @@ def timer_deck(header, netlist, cells, replica):
 def column_deck(header, netlist, cells, sink, vdd):
     """Column 3 with its word lines low and its mux off, BL3 and DL each drained by a sink from 1 ns on.
 
-    Each sink stops once its node is 1.1 V down, well past any read's swing.
+    Each sink stops as its node nears VSS, so the curves cover any read's swing.
     """
     lines = opening("model: charge curves of bit 0's column 3 and data line", header, netlist, cells)
     lines += ["vsupply supply 0 {vdd}", "rvdd supply VDD 1", "rvvdd supply VVDD 1", "vground VSS 0 0",
@@ -295,12 +327,12 @@ def column_deck(header, netlist, cells, sink, vdd):
     for node in ("BL3", "DL"):
         lines += [f"vsink_{node.lower()} {node} {node.lower()}_sink 0",
                   f"bsink_{node.lower()} {node.lower()}_sink 0 i = {sink:.6g} * min(max((time - 1n) / 20p, 0), 1)"
-                  f" * min(max((v({node}) - {vdd - 1.1:.4f}) / 0.05, 0), 1)"]
+                  f" * min(max((v({node}) - 0.05) / 0.05, 0), 1)"]
     lines += [".ic " + " ".join(f"v(xc{row}_{column}.Q)={'0' if column == 3 and row in READS else '{vdd}'} "
                                 f"v(xc{row}_{column}.QB)={'{vdd}' if column == 3 and row in READS else '0'}"
                                 for column in range(4)) for row in range(ROWS)]
-    # long enough to take 1.1 V off 60 fF
-    stop = 1e-9 + 1.1 * 60e-15 / sink
+    # long enough to take 60 fF down to VSS
+    stop = 1e-9 + vdd * 60e-15 / sink
     lines += [".option trtol=1", ".control", "save v(BL3) v(DL) i(vsink_bl3) i(vsink_dl)", f"tran 2p {stop:.6g}",
               "set wr_singlescale", "set wr_vecnames", "wrdata column.txt v(BL3) v(DL) i(vsink_bl3) i(vsink_dl)"]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
@@ -391,7 +423,8 @@ def main(argv=None):
 
     # block run of the timer: word lines, the replica's charge, the detector's delay and the untracked delay
     run(timer_deck(header, netlist, cells, i_replica), folder, "timer")
-    timer = rm.read_columns(folder / "timer.txt", ["time", "v(rbl)", "i(vsink)", "v(det)", "v(sae)", "v(rwl)", "v(wl0)"])
+    timer = rm.read_columns(folder / "timer.txt",
+                            ["time", "v(rbl)", "i(vsink)", "v(det)", "v(sae)", "v(rwl)", "v(wl0)", "v(wlen)"])
     time = timer["time"]
     t_wl = rm.crossing(time, timer["v(wl0)"], vdd / 2, True)
     t_trip = rm.crossing(time, timer["v(rbl)"], v_trip, False, after=t_wl)
@@ -413,7 +446,7 @@ def main(argv=None):
     drops = {}
     for node in ("bl3", "dl"):
         charge, (drop,) = rm.discharge(column["time"][sink], column[f"i(vsink_{node})"][sink],
-                                       [column[f"v({node})"][sink]], vdd - 1.0)
+                                       [column[f"v({node})"][sink]], 0.15)
         drops[node] = rm.Curve(charge, drop)
 
     # the model
@@ -427,12 +460,23 @@ def main(argv=None):
     c_bitline = float(np.interp(bl_swing, drops["bl3"].y, drops["bl3"].x)) / bl_swing
     c_dataline = float(np.interp(dv_model, drops["dl"].y, drops["dl"].x)) / dv_model
 
-    # replica spread: every replica cell's device, then the detector's, stepped by STEP
+    # replica spread: every replica cell's device, the detector's and the word-line drivers', stepped by STEP
+    wlen_rise = rm.crossing(time, timer["v(wlen)"], 0.02 * vdd, True, after=t_wl - 1e-9)
+    edge = (time > wlen_rise - 50e-12) & (time < t_det)
+    log = run(skew_deck(header, netlist, time[edge] - time[edge][0], timer["v(wlen)"][edge], vdd), folder, "skew")
+    lag = rm.figure(log, "lag")
+    skew_gains = [(rm.figure(log, f"lag_{driver}_{device}") - lag) / STEP
+                  for driver in WL_DRIVERS for device in WL_DRIVER_DEVICES]
+    driver_sizes = sizes(netlist_text, "vt_wldrv", WL_DRIVER_DEVICES)
+    skew_sigmas = [rm.sigma_vt(*driver_sizes[device]) for driver in WL_DRIVERS for device in WL_DRIVER_DEVICES]
     cell_gains = [(replica_delay(i_replica_shifted[device], v_trip) - t_rep) / STEP for device in CELL_DEVICES]
     trip_gains = [(replica_delay(i_replica, v_trip_shifted[device]) - t_rep) / STEP for device in DETECTOR_DEVICES]
-    sigma_trep, sigma_cells, sigma_detector = rm.replica_sigma(
+    trip_sigmas = [rm.sigma_vt(*detector_sizes[device]) for device in DETECTOR_DEVICES]
+    sigma_trep, sigma_cells, sigma_others = rm.replica_sigma(
         cell_gains, [rm.sigma_vt(*cell_sizes[device]) for device in CELL_DEVICES], K,
-        trip_gains, [rm.sigma_vt(*detector_sizes[device]) for device in DETECTOR_DEVICES])
+        trip_gains + skew_gains, trip_sigmas + skew_sigmas)
+    sigma_detector = rm.rss(trip_gains, trip_sigmas)
+    sigma_skew = rm.rss(skew_gains, skew_sigmas)
 
     # the transistors
     log = run(read_deck(header, netlist, cells), folder, "read")
@@ -477,7 +521,7 @@ def main(argv=None):
         "v_trip_v": v_trip, "c_replica_to_trip_ff": c_replica * 1e15, "c_bitline_ff": c_bitline * 1e15,
         "c_dataline_ff": c_dataline * 1e15, "bl_swing_model_mv": bl_swing * 1e3,
         "sigma_t_rep_ps": sigma_trep * 1e12, "sigma_t_rep_cells_ps": sigma_cells * 1e12,
-        "sigma_t_rep_detector_ps": sigma_detector * 1e12,
+        "sigma_t_rep_detector_ps": sigma_detector * 1e12, "sigma_t_rep_wl_skew_ps": sigma_skew * 1e12,
         "sigma_offset_mv": sigma_offset * 1e3, "sigma_offset_pair_mv": sigma_pair * 1e3,
         "sigma_offset_latch_mv": sigma_latch * 1e3,
         "noise_est_uv": noise, "noise_est_default_solver_uv": noise_default,
