@@ -204,6 +204,8 @@ the checks.
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI (scripts/crossings.py), into build/crossings/report.md |
 | `make mismatch-ss` | the self-timer's 30-sample mismatch run at ss_m20C_1v62, outside CI |
 | `make flow` | the controller through the kit's OpenROAD flow and its timing at the slow and fast corners, into build/flow (the ctrl_flow bench's run) |
+| `make area` | the macro's area estimated from the drawn slice (scripts/area_estimate.py, run with $PYTHON_EXE for its klayout module) |
+| `make plots LABEL=...` | the datasheet's plots and per-corner tables (scripts/plot_datasheet.py) from the figures of a whole run in build/signoff/vantram, or RUN=folder, named by LABEL |
 
 The sign-off command `signoff` is a tool the project needs. It is installed on the build machines
 and is not part of this repository. Its last line is the verdict, and only SIGNOFF PASS is signed
@@ -218,9 +220,10 @@ figure and its reason.
 | macro/ | the levels above the leaves: vt_slice, vt_colgroup, vt_array and vantram, with the estimated wire loads; vt_array and vantram are written by scripts/gen_macro.py |
 | layout/ | the Magic scripts that draw vt_slice and its sense cell; no GDS is kept |
 | rtl/ | the controller, vt_ctrl.sv |
+| model/ | the read model, read_model.py, whose command bench is benches/model_bench.py |
 | flow/ | the controller's OpenROAD flow configuration, its SDC and the flow's hook scripts |
 | benches/ | the macro benches (written by scripts/gen_benches.py, except read.py, sense_cap.py, rsnm.py, offset.sp, wmargin.sp and bitcell.sp), block benches under benches/block/, and the controller's Icarus testbench under benches/ctrl/ with its runner ctrl_bench.py |
 | signoff/ | the locked limits, the project's two configurations and the pending list |
-| scripts/ | synthesis, the flow runner, the netlist writer, the generators, the weak-cell shift, the crossings runner, the layout picture and the run-time report |
-| doc/ | the datasheet, the design review, the failures, the crossings, the controller's testbench and flow, and the picture of the slice (written by scripts/plot_layout.py) |
+| scripts/ | synthesis, the flow runner, the netlist writer, the generators, the weak-cell shift, the crossings runner, the layout picture, the area estimate, the datasheet's plots and the run-time report |
+| doc/ | the datasheet with its plots and per-corner tables (written by scripts/plot_datasheet.py), the read model, the design review, the failures, the crossings, the controller's testbench and flow, and the picture of the slice (written by scripts/plot_layout.py) |
 | tests/ | the project's own tests, and the planted faults under tests/faults/ |
