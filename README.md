@@ -50,6 +50,15 @@ flow and its constraints in doc/ctrl_flow.rst.
 
 ## Results
 
+The latest run of `.ci/run` on a clean clone (commit 7228a87, this machine, 8 cores, empty HOME)
+took 41 minutes and ended SIGNOFF PASS for both configurations, with the project's 102 tests
+passing and nothing on the pending list but the plan's stale sleep-entry sentence. It met
+model_agreement (worst 5.2% at ff_085C_1v98), logic_bench and logic_reset (0 and 0), the three flow
+rows (0 markers, 1.13 ns setup, 0.29 ns hold slack) and the new rows input_setup and input_hold,
+and caught all four planted faults. The datasheet's plots and per-corner tables
+(doc/datasheet_figures.rst) are written from that run by `make plots`. The tables below are from the
+earlier run of 61ab429 and are kept for the reruns and run times that they describe.
+
 The figures below come from one run of `.ci/run` on a clean clone of commit 61ab429 on this
 machine (8 cores), with an empty HOME. The read slice is simulated extracted in every macro bench
 and the rest of the macro from its schematic with estimated wire loads, so a figure marked
