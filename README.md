@@ -52,7 +52,8 @@ flow and its constraints in doc/ctrl_flow.rst.
 
 The latest run of `.ci/run` on a clean clone (commit 7228a87, this machine, 8 cores, empty HOME)
 took 41 minutes and ended SIGNOFF PASS for both configurations, with the project's 102 tests
-passing and nothing on the pending list but the plan's stale sleep-entry sentence. It met
+passing and an empty pending list (the row on the plan's stale sleep-entry sentence was added
+after it). It met
 model_agreement (worst 5.2% at ff_085C_1v98), logic_bench and logic_reset (0 and 0), the three flow
 rows (0 markers, 1.13 ns setup, 0.29 ns hold slack) and the new rows input_setup and input_hold,
 and caught all four planted faults. The datasheet's plots and per-corner tables
