@@ -30,7 +30,7 @@ benches: benches/march.sp
 benches/march.sp: scripts/gen_benches.py
 	python3 scripts/gen_benches.py
 
-march: ctrl macro benches
+march: ctrl macro benches layout
 	signoff sim $(CONFIG) march --corner tt_025C_1v80
 
 layout: build/layout/vt_slice.gds
@@ -59,7 +59,7 @@ test: ctrl macro benches layout
 	python3 -m pytest -q tests
 
 # the timer block's mismatch run of CI, at the slow corner instead of fs cold
-mismatch-ss:
+mismatch-ss: ctrl macro benches layout
 	signoff sim -j $(JOBS) --out build/signoff/mismatch-ss $(CONFIG) timer_mc --corner ss_m20C_1v62 --samples 30
 
 # each block's shortest bench at the crossings of the ranges, outside CI; results in build/crossings/report.md
