@@ -219,3 +219,22 @@ Delay cells as the controller's port buffers
   The flow's buffer_ports chose clkdlybuf4s15_1 for SLEEP, VGOOD, RGOOD, READY
   and HDR_OFF, which delays READY's fall after SLEEP rises. The flow now names
   buf_2 as the port buffer.
+
+Setup search lost its figures between runs
+  The first setup and hold bench made its running worst cases with ``let`` after
+  the first ``run``. Each ``reset`` and ``run`` opens a new plot, so those vectors
+  were gone at the second search step and the bench stopped on an unknown
+  vector. The worst cases are now declared before the first run, in the plot
+  that every step shares.
+
+Supply parameter read as text in the control section
+  The setup and hold bench first set its thresholds as ``{vdd}`` fractions inside
+  ``.control``, where parameters are not substituted, so the comparisons failed
+  to parse. The bench now measures its bench rail once per run and sets the
+  thresholds from that, as the macro benches do.
+
+Failed measure in the model bench
+  A measure that is never met leaves its vector unset, and the model could have
+  gone on with a figure from an earlier run. The bench's runner stops on
+  ngspice's ``Error: measure`` line, as it does on any error, and a test runs a
+  deck with such a measure to show it.

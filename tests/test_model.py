@@ -214,3 +214,27 @@ def test_discharge_keeps_the_falling_part():
 def test_discharge_refuses_a_node_that_stays_up():
     with pytest.raises(ValueError):
         rm.discharge([0, 1, 2], [1, 1, 1], [[1.8, 1.7, 1.6]], 1.0)
+
+
+FAILED_MEASURE_DECK = """model: a measure that cannot be met
+v1 a 0 pulse(0 1 1n 1n 1n 5n 20n)
+r1 a 0 1k
+.tran 0.1n 10n
+.control
+run
+meas tran t_over when v(a)=5 rise=1
+meas tran t_half when v(a)=0.5 rise=1
+print t_half
+.endc
+.end
+"""
+
+
+def test_a_failed_measure_stops_the_bench(tmp_path):
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import model_bench
+
+    with pytest.raises(RuntimeError, match="ngspice failed on failed_measure"):
+        model_bench.run(FAILED_MEASURE_DECK, tmp_path, "failed_measure")
+    passing = FAILED_MEASURE_DECK.replace("meas tran t_over when v(a)=5 rise=1\n", "")
+    assert rm.figure(model_bench.run(passing, tmp_path, "measured"), "t_half") == pytest.approx(1.5e-9, rel=0.01)
