@@ -1,11 +1,12 @@
-vantram sleep entry: SLEEP t_entry after a write edge, then wake and read the row
+vantram sleep entry: SLEEP t_entry from a write edge, or with the clock stopped, then wake and read the row
 * written by scripts/gen_benches.py; do not edit
 .include benches/harness.spice
 
 .param t_entry=2.7n
+.param stopped=0
 vsupply vsup 0 {vdd}
 vcontrol vsupc 0 {vdd}
-vs_clk s_clk 0 pulse(0 {vdd} 1.995e-08 1e-10 1e-10 9.9e-09 2e-08)
+vs_clk s_clk 0 pwl(0 0 1.995e-08 0 2.005e-08 {vdd} 2.995e-08 {vdd} 3.005e-08 0 3.995e-08 0 4.005e-08 {vdd} 4.995e-08 {vdd} 5.005e-08 0 5.995e-08 0 6.005e-08 {vdd} 6.995e-08 {vdd} 7.005e-08 0 7.995e-08 0 8.005e-08 {vdd*(1-stopped)} 8.995e-08 {vdd*(1-stopped)} 9.005e-08 0 9.995e-08 0 1.0005e-07 {vdd*(1-stopped)} 1.0995e-07 {vdd*(1-stopped)} 1.1005e-07 0 1.1995e-07 0 1.2005e-07 {vdd*(1-stopped)} 1.2995e-07 {vdd*(1-stopped)} 1.3005e-07 0 1.3995e-07 0 1.4005e-07 {vdd} 1.4995e-07 {vdd} 1.5005e-07 0 1.5995e-07 0 1.6005e-07 {vdd} 1.6995e-07 {vdd} 1.7005e-07 0 1.7995e-07 0 1.8005e-07 {vdd} 1.8995e-07 {vdd} 1.9005e-07 0 1.9995e-07 0 2.0005e-07 {vdd} 2.0995e-07 {vdd} 2.1005e-07 0 2.1995e-07 0 2.2005e-07 {vdd} 2.2995e-07 {vdd} 2.3005e-07 0 2.3995e-07 0 2.4005e-07 {vdd} 2.4995e-07 {vdd} 2.5005e-07 0 2.5995e-07 0 2.6005e-07 {vdd} 2.6995e-07 {vdd} 2.7005e-07 0 2.7995e-07 0 2.8005e-07 {vdd} 2.8995e-07 {vdd} 2.9005e-07 0 2.9995e-07 0 3.0005e-07 {vdd} 3.0995e-07 {vdd} 3.1005e-07 0 3.1995e-07 0 3.2005e-07 {vdd} 3.2995e-07 {vdd} 3.3005e-07 0 3.3995e-07 0 3.4005e-07 {vdd} 3.4995e-07 {vdd} 3.5005e-07 0 3.5995e-07 0 3.6005e-07 {vdd} 3.6995e-07 {vdd} 3.7005e-07 0 3.7995e-07 0 3.8005e-07 {vdd} 3.8995e-07 {vdd} 3.9005e-07 0)
 vs_a0 s_a0 0 pwl(0 0 7e-08 0 7.01e-08 {vdd} 2.7e-07 {vdd} 2.701e-07 0 2.9e-07 0 2.901e-07 {vdd} 3.1e-07 {vdd} 3.101e-07 0 3.3e-07 0 3.301e-07 {vdd})
 vs_a1 s_a1 0 pwl(0 0 7e-08 0 7.01e-08 {vdd} 2.7e-07 {vdd} 2.701e-07 0 3.1e-07 0 3.101e-07 {vdd})
 vs_a2 s_a2 0 pwl(0 0 7e-08 0 7.01e-08 {vdd})
@@ -16,7 +17,7 @@ vs_d0 s_d0 0 pwl(0 0)
 vs_d1 s_d1 0 pwl(0 0 7e-08 0 7.01e-08 {vdd})
 vs_d2 s_d2 0 pwl(0 0)
 vs_d3 s_d3 0 pwl(0 0 7e-08 0 7.01e-08 {vdd})
-vs_we s_we 0 pwl(0 0 7e-08 0 7.01e-08 {vdd} 9e-08 {vdd} 9.01e-08 0)
+vs_we s_we 0 pwl(0 0 7e-08 0 7.01e-08 {vdd} 1.9e-07 {vdd} 1.901e-07 0)
 vs_sleep s_sleep 0 pwl(0 0 {8e-08+t_entry} 0 {8e-08+t_entry+1e-10} {vdd} {8e-08+t_entry+1e-07} {vdd} {8e-08+t_entry+1e-07+1e-10} 0)
 
 .ic v(xdut.xctrl.awake)=0 v(xdut.xctrl.awake_n)={vdd} v(xdut.vvdd)=0
@@ -85,9 +86,11 @@ vs_sleep s_sleep 0 pwl(0 0 {8e-08+t_entry} 0 {8e-08+t_entry+1e-10} {vdd} {8e-08+
 .ic v(xdut.xarray.xc15_2.q)={vdd} v(xdut.xarray.xc15_2.qb)=0 v(xdut.xarray.xc15_6.q)={vdd} v(xdut.xarray.xc15_6.qb)=0 v(xdut.xarray.xc15_10.q)=0 v(xdut.xarray.xc15_10.qb)={vdd} v(xdut.xarray.xc15_14.q)=0 v(xdut.xarray.xc15_14.qb)={vdd}
 .ic v(xdut.xarray.xc15_3.q)={vdd} v(xdut.xarray.xc15_3.qb)=0 v(xdut.xarray.xc15_7.q)=0 v(xdut.xarray.xc15_7.qb)={vdd} v(xdut.xarray.xc15_11.q)={vdd} v(xdut.xarray.xc15_11.qb)=0 v(xdut.xarray.xc15_15.q)=0 v(xdut.xarray.xc15_15.qb)={vdd}
 
+.csparam t_entry={t_entry} stopped={stopped}
 .tran 2n 3.8e-07 uic
 .control
 save v(q0) v(q1) v(q2) v(q3) v(xdut.lat) v(clk) v(ready) v(sleep) v(xdut.vvdd) v(vsup) v(vbench) i(vsupply) i(vcontrol) i(vbench)
+save v(xdut.hdr_off)
 run
 meas tran rail find v(vbench) at=1n
 let half = rail / 2
@@ -132,6 +135,24 @@ meas tran q3_2 find v(q2) at=3.55e-07
 let errors = errors + (q3_2 gt half)
 meas tran q3_3 find v(q3) at=3.55e-07
 let errors = errors + (q3_3 lt half)
-print errors
+let errors_new = 0
+let errors_old = 0
+let errors_new = errors_new + (q3_0 gt half)
+let errors_old = errors_old + (q3_0 lt half)
+let errors_new = errors_new + (q3_1 lt half)
+let errors_old = errors_old + (q3_1 gt half)
+let errors_new = errors_new + (q3_2 gt half)
+let errors_old = errors_old + (q3_2 lt half)
+let errors_new = errors_new + (q3_3 lt half)
+let errors_old = errors_old + (q3_3 gt half)
+let want_new = (t_entry gt 0) * (1 - stopped)
+let want_old = ((t_entry lt -0.5e-9) + stopped) gt 0
+let either = min(errors_new, errors_old)
+let errors = errors - errors_new + want_new * errors_new + want_old * errors_old + (1 - want_new) * (1 - want_old) * either
+meas tran t_sleep when v(sleep)=$&half rise=1
+meas tran t_header when v(xdut.hdr_off)=$&half rise=1
+let t_entry_done_ns = (t_header - t_sleep) * 1e9
+let written = errors_new eq 0
+print errors t_entry_done_ns written
 .endc
 .end

@@ -4,6 +4,7 @@
 .include macro/vt_slice.spice
 .include macro/vt_colgroup.spice
 .include macro/vt_array.spice
+.include cells/vt_arbiter.spice
 .include cells/vt_bitcell.spice
 .include cells/vt_rbitcell.spice
 .include cells/vt_precharge.spice
@@ -23,8 +24,9 @@
 
 .subckt vantram CLK A0 A1 A2 A3 A4 A5 D0 D1 D2 D3 WE SLEEP Q0 Q1 Q2 Q3 READY VDD VDDC VSS
 
-* control, on its own supply pin
-xctrl CLK GCLK SLEEP VGOOD RGOOD IDLE READY HDR_OFF CLAMP ISO PRST VDDC VSS vt_ctrl
+* control and its clock arbiter, on their own supply pin
+xarbiter CLK SLEEP CLK_GRANT STOP_GRANT VDDC VSS vt_arbiter
+xctrl CLK GCLK SLEEP VGOOD RGOOD IDLE CLK_GRANT STOP_GRANT READY HDR_OFF CLAMP ISO PRST VDDC VSS vt_ctrl
 
 * sleep
 xheader HDR_OFF LAST VVDD VDD VSS vt_header

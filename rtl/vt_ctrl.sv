@@ -6,6 +6,8 @@ module vt_ctrl (
     input  logic VGOOD,
     input  logic RGOOD,
     input  logic IDLE,
+    input  logic CLK_GRANT,
+    input  logic STOP_GRANT,
     output logic GCLK,
     output logic READY,
     output logic HDR_OFF,
@@ -15,7 +17,8 @@ module vt_ctrl (
 );
 
   logic awake, awake_n, wake_set, wake_clear;
-  logic enable, gate_clock, request, acknowledge, busy, idle_iso;
+  logic enable, enable_clear_n, gate_clock, request, acknowledge, busy, idle_iso;
+  logic done, decided;
 
   // IDLE comes from the gated rail, so it enters through an isolation cell
   // that reads 1 while ISO is high, whatever VVDD does
@@ -25,9 +28,14 @@ module vt_ctrl (
       .X(idle_iso)
   );
 
+  // Entry waits until the arbiter has decided and no access is in flight. The
+  // stop may have won; or the clock holds the grant with no access behind it;
+  // or the access of the grant now held is over, as when the clock stops high.
+  assign decided = STOP_GRANT | (CLK_GRANT & ~enable) | done;
+
   // awake latch, reset dominant
   assign wake_set   = ~SLEEP & VGOOD & RGOOD;
-  assign wake_clear = ~VGOOD | (SLEEP & ~enable & ~busy);
+  assign wake_clear = ~VGOOD | (SLEEP & decided & ~busy);
 
   // The latch is two kept NOR gates, because a synthesised latch would see
   // its data and gate change together when wake_clear falls.
@@ -42,12 +50,18 @@ module vt_ctrl (
       .Y(awake_n)
   );
 
-  // clock gate: the enable moves only while CLK is low, so every pulse is whole
-  always_ff @(negedge CLK or negedge awake)
-    if (!awake) enable <= 1'b0;
+  // clock gate: a pulse needs the arbiter's grant, so an edge that meets SLEEP
+  // rising passes whole or not at all. The enable sets only while CLK is low, and
+  // the stop's grant clears it, so that a grant that comes late, after a short
+  // stop, finds it clear. CLK in the gate keeps the enable's rise at a falling
+  // edge from meeting a grant that has not yet fallen.
+  assign enable_clear_n = awake & ~STOP_GRANT;
+
+  always_ff @(negedge CLK or negedge enable_clear_n)
+    if (!enable_clear_n) enable <= 1'b0;
     else enable <= ~SLEEP;
 
-  assign gate_clock = CLK & enable;
+  assign gate_clock = CLK & CLK_GRANT & enable;
 
   // GCLK loads eleven registers and the timer on the gated rail
   sky130_fd_sc_hd__clkbuf_4 gclk_driver (
@@ -66,6 +80,11 @@ module vt_ctrl (
     else acknowledge <= request;
 
   assign busy = request ^ acknowledge;
+
+  // the access of the clock grant now held has ended
+  always_ff @(posedge idle_iso or negedge CLK_GRANT)
+    if (!CLK_GRANT) done <= 1'b0;
+    else done <= CLK_GRANT;
 
   // sleep outputs, one driver each: CLAMP loads 17 clamps, PRST the timer and
   // the output latches, ISO the Q drivers and the IDLE isolation

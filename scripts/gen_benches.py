@@ -52,6 +52,9 @@ class Schedule:
 
     cycles: int = 0
     clock_start: int = 0  # the clock stays low until this cycle's rising edge
+    # cycles whose rising edge is left out, {cycle: level}: "0" stops the clock low there,
+    # a brace expression of the deck's parameters stops it in some runs only
+    clock_gaps: dict = field(default_factory=dict)
     levels: dict = field(default_factory=lambda: {name: [("0", 0)] for name in INPUTS})
     reads: list = field(default_factory=list)  # (rising edge time, word, expected data)
     writes: list = field(default_factory=list)  # rising edge times
@@ -107,9 +110,27 @@ class Schedule:
             self.set("sleep", start[:-1] + f"+{cycles * PERIOD:g}}}", 0)
         self.cycles += cycles + 1
 
-    def sources(self):
+    def stop_clock(self, first, last, level="0"):
+        """No rising edge from cycle first to cycle last; the clock stays low from the falling edge before."""
+        for cycle in range(first, last + 1):
+            self.clock_gaps[cycle] = level
+
+    def clock(self):
         start = self.rising(self.clock_start) - EDGE / 2
-        lines = [f"vs_clk s_clk 0 pulse(0 {{vdd}} {start:.6g} {EDGE:.6g} {EDGE:.6g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})"]
+        if not self.clock_gaps:
+            return f"vs_clk s_clk 0 pulse(0 {{vdd}} {start:.6g} {EDGE:.6g} {EDGE:.6g} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})"
+        points = ["0 0"]
+        for cycle in range(self.clock_start, self.cycles + 1):
+            high = self.clock_gaps.get(cycle, "{vdd}")
+            if high == "0":
+                continue
+            rise = self.rising(cycle) - EDGE / 2
+            for time, value in ((rise, "0"), (rise + EDGE, high), (rise + PERIOD / 2, high), (rise + PERIOD / 2 + EDGE, "0")):
+                points.append(f"{time:.6g} {value}")
+        return f"vs_clk s_clk 0 pwl({' '.join(points)})"
+
+    def sources(self):
+        lines = [self.clock()]
         for name in INPUTS:
             points = " ".join(f"{time} {level(value)}" for time, value in self.levels[name])
             lines.append(f"vs_{name} s_{name} 0 pwl({points})")
@@ -215,20 +236,52 @@ ENTRY_ROW = {60: 0b0110, 61: 0b1001, 62: 0b0011, 63: 0b0101}
 
 
 def sleep_entry():
-    """A write, then SLEEP at t_entry after its rising edge; wake and read the word and its row."""
+    """A write edge with SLEEP rising t_entry after it (before it where negative), then wake and read the row.
+
+    WE stays high with the write's address and data until SLEEP has fallen, so every
+    edge in entry and in sleep is a write edge that must not land. With stopped at 1,
+    the clock stops low at the falling edge before the write edge and restarts two
+    edges later, in sleep. The word must read as written where SLEEP rose after the
+    edge, as before where it rose 1 ns or more before the edge or the clock was
+    stopped, and whole (one or the other) where the two meet.
+    """
     schedule = Schedule()
     schedule.idle(3)
     edge = schedule.rising()
+    schedule.stop_clock(3, 5, "{vdd*(1-stopped)}")
     schedule.access(ENTRY_WORD, True, ENTRY_DATA)
-    schedule.sleep(f"{{{edge:.6g}+t_entry}}", 5)
+    sleep_time = f"{{{edge:.6g}+t_entry}}"
+    schedule.set("sleep", sleep_time, 1)
+    schedule.set("sleep", sleep_time[:-1] + f"+{5 * PERIOD:g}}}", 0)
+    schedule.cycles += 6
+    schedule.set("we", schedule.rising() - 1.5 * PERIOD, 0)
     schedule.idle(3)
-    expected = {**ENTRY_ROW, ENTRY_WORD: ENTRY_DATA}
-    for word in sorted(expected):
-        schedule.access(word, False, expect=expected[word])
+    old = ENTRY_ROW[ENTRY_WORD]
+    for word in sorted(ENTRY_ROW):
+        schedule.access(word, False, expect=ENTRY_DATA if word == ENTRY_WORD else ENTRY_ROW[word])
     schedule.idle(1)
+    entry_read = next(index for index, (_, word, _) in enumerate(schedule.reads) if word == ENTRY_WORD)
+    checks = read_checks(schedule)
+    checks += ["let errors_new = 0", "let errors_old = 0"]
+    for bit in range(BITS):
+        for name, data in (("new", ENTRY_DATA), ("old", old)):
+            test = f"q{entry_read}_{bit} lt half" if (data >> bit) & 1 else f"q{entry_read}_{bit} gt half"
+            checks.append(f"let errors_{name} = errors_{name} + ({test})")
+    checks += ["let want_new = (t_entry gt 0) * (1 - stopped)",
+               "let want_old = ((t_entry lt -0.5e-9) + stopped) gt 0",
+               "let either = min(errors_new, errors_old)",
+               "let errors = errors - errors_new + want_new * errors_new + want_old * errors_old"
+               " + (1 - want_new) * (1 - want_old) * either",
+               "meas tran t_sleep when v(sleep)=$&half rise=1",
+               "meas tran t_header when v(xdut.hdr_off)=$&half rise=1",
+               "let t_entry_done_ns = (t_header - t_sleep) * 1e9",
+               "let written = errors_new eq 0",
+               "print errors t_entry_done_ns written"]
     initial = [POWER_UP] + array_state(lambda word: ENTRY_ROW.get(word, 0))
-    return deck("vantram sleep entry: SLEEP t_entry after a write edge, then wake and read the row", schedule, initial,
-                read_checks(schedule) + ["print errors"], params=[("t_entry", "2.7n")])
+    title = "vantram sleep entry: SLEEP t_entry from a write edge, or with the clock stopped, then wake and read the row"
+    text = deck(title, schedule, initial, checks, params=[("t_entry", "2.7n"), ("stopped", "0")],
+                saved=["v(xdut.hdr_off)"])
+    return text.replace(".tran ", ".csparam t_entry={t_entry} stopped={stopped}\n.tran ", 1)
 
 
 ROW_TEST_ROW, ROW_TEST_DATA = 10, [0b1001, 0b0110, 0b1100, 0b0011]
@@ -348,40 +401,53 @@ def wake():
 
 
 SLEEP_SETTLE = 4e-6
+# the clock stops low this long before SLEEP rises, as a hub that halts its clock first
+SLEEP_AFTER_STOP = 60e-9
 
 
 def sleep():
-    """Sleep from a collapsed VVDD and discharged bitlines, current in two windows, then wake and read all 64 words.
+    """Sleep entered from the awake macro with its clock stopped, current in two windows, then wake and read all 64 words.
 
-    Starting every gated node at 0 V gives the header its whole VDD across it and
-    the cells' pass gates their largest leakage, so the current can only be
-    higher than the settled one; the drift between the windows shows that it is
-    no longer changing.
+    The macro wakes from power-up, reads one word, and its clock stops low at the
+    next falling edge; SLEEP rises 60 ns later, so entry has no clock edge to wait
+    for. The gated rail then falls from VDD by leakage alone, and the drift between
+    the windows shows that the current is no longer changing.
 
     A, D and WE are held high in sleep, so the current into those pins shows
     any path from a pin into the gated rail.
 
-    CLK stays low until the window ends, as a hub that stops its clock in sleep
-    would hold it, because its edges set the run's time steps and the controller,
-    whose supply is not counted, is the only block that sees them. Against a
-    clock running through the window, at ff_085C_1v98, the sleep current moved
-    by 0.45% and the run took 608 s against 863 s.
+    CLK stays low until the window ends, because its edges set the run's time steps
+    and the controller, whose supply is not counted, is the only block that sees
+    them. Against a clock running through the window, at ff_085C_1v98, the sleep
+    current moved by 0.45% and the run took 608 s against 863 s.
     """
     schedule = Schedule()
-    for name in INPUTS:
-        schedule.levels[name] = [("0", 1)]
-    schedule.cycles = schedule.clock_start = int(SLEEP_SETTLE / PERIOD)
-    schedule.set("sleep", SLEEP_SETTLE + 2e-9, 0)
+    schedule.idle(3)
+    schedule.access(0, False, expect=checkerboard(0))
+    stop = schedule.rising() - PERIOD / 2
+    start = stop + SLEEP_AFTER_STOP
+    end = start + SLEEP_SETTLE
+    schedule.set("sleep", start, 1)
+    for name in PINS:
+        schedule.set(name, start + 10e-9, 1)
+    restart = int(end / PERIOD)
+    schedule.stop_clock(schedule.cycles, restart)
+    schedule.cycles = restart + 1
+    schedule.set("sleep", end + 2e-9, 0)
     schedule.hold_inputs(0)
     schedule.idle(3)
     for word in range(WORDS):
         schedule.access(word, False, expect=checkerboard(word))
     schedule.idle(1)
     final = schedule.stop - 1e-9
-    checks = [f"meas tran i_early avg i(vsupply) from={SLEEP_SETTLE / 4:.6g} to={SLEEP_SETTLE / 2:.6g}",
-              f"meas tran i_late avg i(vsupply) from={SLEEP_SETTLE * 3 / 4:.6g} to={SLEEP_SETTLE:.6g}",
-              *[f"meas tran i_{pin} avg i(vpin_{pin}) from={SLEEP_SETTLE * 3 / 4:.6g} to={SLEEP_SETTLE:.6g}" for pin in PINS],
-              f"meas tran vvdd_sleep find v(xdut.vvdd) at={SLEEP_SETTLE:.6g}",
+    early = (start + SLEEP_SETTLE / 4, start + SLEEP_SETTLE / 2)
+    late = (start + SLEEP_SETTLE * 3 / 4, end)
+    checks = [f"meas tran i_early avg i(vsupply) from={early[0]:.6g} to={early[1]:.6g}",
+              f"meas tran i_late avg i(vsupply) from={late[0]:.6g} to={late[1]:.6g}",
+              *[f"meas tran i_{pin} avg i(vpin_{pin}) from={late[0]:.6g} to={late[1]:.6g}" for pin in PINS],
+              f"meas tran vvdd_sleep find v(xdut.vvdd) at={end:.6g}",
+              f"meas tran t_header when v(xdut.hdr_off)=$&half rise=1 from={start:.6g}",
+              f"let t_entry_done_ns = (t_header - {start:.6g}) * 1e9",
               "let i_sleep_ua = -i_late * 1e6",
               "let i_drift_pct = 100 * abs(i_late - i_early) / abs(i_late)",
               "let i_pins_ua = (" + " + ".join(f"abs(i_{pin})" for pin in PINS) + ") * 1e6"]
@@ -395,10 +461,10 @@ def sleep():
             checks.append(f"meas tran {name} find v({q}) at={final:.6g}")
             want = (checkerboard(word) >> bit) & 1
             checks.append(f"let errors = errors + ({name} {'lt' if want else 'gt'} half)")
-    checks.append("print i_sleep_ua i_drift_pct i_pins_ua vvdd_sleep errors")
-    initial = [ASLEEP] + array_state(checkerboard)
-    return deck("vantram sleep: settled sleep current with the pins held high, then wake and read all words",
-                schedule, initial, checks, saved=stored + [f"i(vpin_{pin})" for pin in PINS])
+    checks.append("print i_sleep_ua i_drift_pct i_pins_ua vvdd_sleep t_entry_done_ns errors")
+    initial = [POWER_UP] + array_state(checkerboard)
+    return deck("vantram sleep: entered with the clock stopped, settled current with the pins held high, then wake and read",
+                schedule, initial, checks, saved=stored + [f"i(vpin_{pin})" for pin in PINS] + ["v(xdut.hdr_off)"])
 
 
 BENCHES = {"march": march, "power": power, "sleep_entry": sleep_entry, "address": address, "powerup": powerup,

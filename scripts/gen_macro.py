@@ -63,13 +63,14 @@ def macro(wire_scale=1.0, replica_scale=None):
     lines = ["* vantram: 64 x 4 SRAM macro", "* written by scripts/gen_macro.py; do not edit",
              ".include build/ctrl/vt_ctrl.spice", ".include macro/vt_slice.spice", ".include macro/vt_colgroup.spice",
              ".include macro/vt_array.spice"]
-    for cell in ("bitcell", "rbitcell", "precharge", "colmux", "coldec", "wdrv", "sa", "predec", "wldrv",
+    for cell in ("arbiter", "bitcell", "rbitcell", "precharge", "colmux", "coldec", "wdrv", "sa", "predec", "wldrv",
                  "detector", "timer", "dff", "dout", "header", "clamps", "pgood"):
         lines.append(f".include cells/vt_{cell}.spice")
     lines += ["", f".subckt vantram CLK {' '.join(pins)}", ""]
 
-    lines += ["* control, on its own supply pin",
-              "xctrl CLK GCLK SLEEP VGOOD RGOOD IDLE READY HDR_OFF CLAMP ISO PRST VDDC VSS vt_ctrl", ""]
+    lines += ["* control and its clock arbiter, on their own supply pin",
+              "xarbiter CLK SLEEP CLK_GRANT STOP_GRANT VDDC VSS vt_arbiter",
+              "xctrl CLK GCLK SLEEP VGOOD RGOOD IDLE CLK_GRANT STOP_GRANT READY HDR_OFF CLAMP ISO PRST VDDC VSS vt_ctrl", ""]
 
     lines += ["* sleep",
               "xheader HDR_OFF LAST VVDD VDD VSS vt_header",

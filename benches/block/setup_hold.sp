@@ -1,5 +1,6 @@
 vantram input setup and hold: address register A2 behind the controller's clock gate
 .include build/ctrl/vt_ctrl.spice
+.include cells/vt_arbiter.spice
 .include cells/vt_dff.spice
 .include cells/vt_predec.spice
 .include cells/vt_timer.spice
@@ -18,8 +19,9 @@ vbench bench 0 {vdd}
 vclk clk_src 0 pwl(0 {vdd} 0.95n {vdd} 1.05n 0 10.95n 0 11.05n {vdd} 20.95n {vdd} 21.05n 0 30.95n 0 31.05n {vdd})
 xbclk clk_src 0 0 bench bench CLK sky130_fd_sc_hd__buf_2
 
-* the controller awake, IDLE high as between accesses
-xctrl CLK GCLK VSS VDDC VDDC VDDC READY HDR_OFF CLAMP ISO PRST VDDC VSS vt_ctrl
+* the controller awake behind its arbiter, SLEEP low, IDLE high as between accesses
+xarbiter CLK VSS CLK_GRANT STOP_GRANT VDDC VSS vt_arbiter
+xctrl CLK GCLK VSS VDDC VDDC VDDC CLK_GRANT STOP_GRANT READY HDR_OFF CLAMP ISO PRST VDDC VSS vt_ctrl
 
 * D of the register under test: the old value through the edge at 11 ns, and around 31 ns
 * mode 0 (setup): old, then the new value from 31 ns + tdata
