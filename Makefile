@@ -20,9 +20,9 @@ build/ctrl/vt_ctrl.spice: build/ctrl/vt_ctrl.json scripts/netlist_spice.py
 flow:
 	python3 scripts/ctrl_flow.py build/flow
 
-macro: macro/vt_array.spice macro/vantram.spice
+macro: macro/vt_array.spice macro/vt_replica.spice macro/vantram.spice
 
-macro/vt_array.spice macro/vantram.spice &: scripts/gen_macro.py
+macro/vt_array.spice macro/vt_replica.spice macro/vantram.spice &: scripts/gen_macro.py
 	python3 scripts/gen_macro.py
 
 benches: benches/march.sp

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Sense capacitance of bit 0's column 3 and of the replica, by a 1 MHz AC run on the macro's own wiring.
 
-The deck holds the macro's slice, array, replica sense path and bit 0's write
+The deck holds the macro's slice, array, replica column and sense path and bit 0's write
 driver as the macro instances them, with the macro's estimated wire loads and
 the cells of the netlist that signoff simulates. Every control is tied idle
 with the precharge off, each sense net sits at vdd through 10 Mohm, and C is
@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import subckt  # noqa: E402
 
-KEPT = ("xslice", "xarray", "xrmux", "xrwdrv", "xwdrv0")
+KEPT = ("xslice", "xarray", "xreplica", "xrmux", "xrwdrv", "xwdrv0")
 REPLICA_SELECT = 8  # the RSEL_B0 port of the replica's mux, tied to VSS in the macro
 FREQUENCY = 1e6
 BIASED = re.compile(r"(BLB?\d+|RBL|DLB?0|RDLB?)$")
@@ -68,7 +68,8 @@ def deck(header, netlist, macro_text):
     drives = sorted({net for _, net, _, _ in MEASURES})
     # the netlist comes first, so that its vt_slice (extracted, once drawn) is the one kept
     lines = ["vantram sense capacitance", f".include {header}", f".include {netlist}",
-             f".include {ROOT / 'macro' / 'vt_slice.spice'}", f".include {ROOT / 'macro' / 'vt_array.spice'}", ""]
+             f".include {ROOT / 'macro' / 'vt_slice.spice'}", f".include {ROOT / 'macro' / 'vt_array.spice'}",
+             f".include {ROOT / 'macro' / 'vt_replica.spice'}", ""]
     lines += ties(nets)
     lines += [f"iac_{net.lower()} 0 {net} dc 0 ac 0" for net in drives] + [""] + body + ["", ".control"]
     for figure, net, column, replica in MEASURES:

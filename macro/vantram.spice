@@ -4,8 +4,10 @@
 .include macro/vt_slice.spice
 .include macro/vt_colgroup.spice
 .include macro/vt_array.spice
+.include macro/vt_replica.spice
 .include cells/vt_bitcell.spice
 .include cells/vt_rbitcell.spice
+.include cells/vt_rbitcell_off.spice
 .include cells/vt_precharge.spice
 .include cells/vt_colmux.spice
 .include cells/vt_coldec.spice
@@ -76,7 +78,8 @@ xslice BL0 BL1 BL2 BL3 BLB0 BLB1 BLB2 BLB3 WL0 WL1 RBL RSEL_B0 RSEL_B1 RSEL_B2 R
 xgroup1 BL4 BL5 BL6 BL7 BLB4 BLB5 BLB6 BLB7 WL0 WL1 RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 WSEL0 WSEL1 WSEL2 WSEL3 PRE_B DL1 DLB1 SAE OUT1 OUTB1 VVDD VDD VSS vt_colgroup
 xgroup2 BL8 BL9 BL10 BL11 BLB8 BLB9 BLB10 BLB11 WL0 WL1 RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 WSEL0 WSEL1 WSEL2 WSEL3 PRE_B DL2 DLB2 SAE OUT2 OUTB2 VVDD VDD VSS vt_colgroup
 xgroup3 BL12 BL13 BL14 BL15 BLB12 BLB13 BLB14 BLB15 WL0 WL1 RSEL_B0 RSEL_B1 RSEL_B2 RSEL_B3 WSEL0 WSEL1 WSEL2 WSEL3 PRE_B DL3 DLB3 SAE OUT3 OUTB3 VVDD VDD VSS vt_colgroup
-xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RBL RWL VDD VSS vt_array
+xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS vt_array
+xreplica RBL RWL VDD VSS vt_replica
 
 * replica sense path: RBL sees the mux, data line and write driver of a bit
 xrmux RBL VVDD VVDD VVDD VVDD VVDD VVDD VVDD VSS VVDD VVDD VVDD VSS VSS VSS VSS PRE_B RDL RDLB VVDD VDD VSS vt_colmux
@@ -142,7 +145,6 @@ cw_wl12 WL12 VSS 8f
 cw_wl13 WL13 VSS 8f
 cw_wl14 WL14 VSS 8f
 cw_wl15 WL15 VSS 8f
-cw_rwl RWL VSS 8f
 cw_dl0 DL0 VSS 1f
 cw_dl1 DL1 VSS 4f
 cw_dl2 DL2 VSS 4f

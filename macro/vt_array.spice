@@ -1,9 +1,8 @@
-* vt_array: the bitcells outside the slice tiles, and the replica column
+* vt_array: the bitcells outside the slice tiles
 * written by scripts/gen_macro.py; do not edit
 .subckt vt_array BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15 BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
-+ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RBL RWL VDD VSS
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
 
-* data cells
 xc0_2 BL2 BLB2 WL0 VDD VSS vt_bitcell
 xc0_3 BL3 BLB3 WL0 VDD VSS vt_bitcell
 xc0_6 BL6 BLB6 WL0 VDD VSS vt_bitcell
@@ -244,22 +243,4 @@ xc15_12 BL12 BLB12 WL15 VDD VSS vt_bitcell
 xc15_13 BL13 BLB13 WL15 VDD VSS vt_bitcell
 xc15_14 BL14 BLB14 WL15 VDD VSS vt_bitcell
 xc15_15 BL15 BLB15 WL15 VDD VSS vt_bitcell
-
-* replica column, 8 cells pulling RBL and the rest held off
-xr0 RBL RWL VDD VSS vt_rbitcell
-xr1 RBL RWL VDD VSS vt_rbitcell
-xr2 RBL RWL VDD VSS vt_rbitcell
-xr3 RBL RWL VDD VSS vt_rbitcell
-xr4 RBL RWL VDD VSS vt_rbitcell
-xr5 RBL RWL VDD VSS vt_rbitcell
-xr6 RBL RWL VDD VSS vt_rbitcell
-xr7 RBL RWL VDD VSS vt_rbitcell
-xr8 RBL VSS VDD VSS vt_rbitcell
-xr9 RBL VSS VDD VSS vt_rbitcell
-xr10 RBL VSS VDD VSS vt_rbitcell
-xr11 RBL VSS VDD VSS vt_rbitcell
-xr12 RBL VSS VDD VSS vt_rbitcell
-xr13 RBL VSS VDD VSS vt_rbitcell
-xr14 RBL VSS VDD VSS vt_rbitcell
-xr15 RBL VSS VDD VSS vt_rbitcell
 .ends vt_array

@@ -77,6 +77,8 @@ def estimate(boxes, macro_text, array_text, cell_text, controller_cells, library
     bits = top.count("vt_slice") + top.count("vt_colgroup")
     # the tile of each bit's first two rows and columns lives in its slice or column group
     array = instances(array_text, "vt_array") + ["vt_bitcell"] * 4 * bits
+    if "vt_replica" in top:
+        array += instances(array_text, "vt_replica")
     undrawn = [name for name in top if name in ("vt_wdrv", "vt_colmux", "vt_predec", "vt_wldrv", "vt_coldec",
                                                 "vt_timer", "vt_dff", "vt_dout", "vt_header", "vt_pgood", "vt_clamps")]
     undrawn_width = sum(gate_width(cell_text, name) for name in undrawn)
@@ -106,6 +108,7 @@ def main():
     parser.add_argument("--gds", default="build/layout/vt_slice.gds")
     parser.add_argument("--macro", default="macro/vantram.spice")
     parser.add_argument("--array", default="macro/vt_array.spice")
+    parser.add_argument("--replica", default="macro/vt_replica.spice")
     parser.add_argument("--controller", default="build/ctrl/vt_ctrl.spice")
     parser.add_argument("--columns", type=int, default=4, help="bitcell columns across the drawn tile's width")
     args = parser.parse_args()
@@ -117,7 +120,8 @@ def main():
     cell_text = "\n".join(path.read_text() for path in sorted(Path("cells").glob("vt_*.spice")))
     controller_cells = instances(Path(args.controller).read_text(), "vt_ctrl")
     library_text = (Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice").read_text()
-    rows = estimate(layout_boxes(args.gds), Path(args.macro).read_text(), Path(args.array).read_text(),
+    array_text = Path(args.array).read_text() + Path(args.replica).read_text()
+    rows = estimate(layout_boxes(args.gds), Path(args.macro).read_text(), array_text,
                     cell_text, controller_cells, liberty_areas(liberty.read_text()), library_text, args.columns)
 
     for part, low, high, how in rows:

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the repetitive levels of the macro: macro/vt_array.spice and macro/vantram.spice."""
+"""Write the repetitive levels of the macro: macro/vt_array.spice, macro/vt_replica.spice and macro/vantram.spice."""
 
 import argparse
 from pathlib import Path
@@ -30,21 +30,32 @@ def in_tile(row, column):
     return row < 2 and column % 4 < 2
 
 
-def array(replica_active=REPLICA_ACTIVE):
+def array():
     bitlines = " ".join(f"BL{c}" for c in range(COLUMNS)) + " " + " ".join(f"BLB{c}" for c in range(COLUMNS))
-    lines = ["* vt_array: the bitcells outside the slice tiles, and the replica column",
+    lines = ["* vt_array: the bitcells outside the slice tiles",
              "* written by scripts/gen_macro.py; do not edit",
              f".subckt vt_array {bitlines}",
-             "+ " + " ".join(f"WL{r}" for r in range(ROWS)) + " RBL RWL VDD VSS", "", "* data cells"]
+             "+ " + " ".join(f"WL{r}" for r in range(ROWS)) + " VDD VSS", ""]
     for row in range(ROWS):
         for column in range(COLUMNS):
             if not in_tile(row, column):
                 lines.append(f"xc{row}_{column} BL{column} BLB{column} WL{row} VDD VSS vt_bitcell")
-    lines += ["", f"* replica column, {replica_active} cells pulling RBL and the rest held off"]
-    for row in range(ROWS):
-        wordline = "RWL" if row < replica_active else "VSS"
-        lines.append(f"xr{row} RBL {wordline} VDD VSS vt_rbitcell")
     lines.append(".ends vt_array")
+    return "\n".join(lines) + "\n"
+
+
+def replica(wire_scale=1.0, name="vt_replica", bitline="RBL"):
+    """The replica column and RWL's wire, which the macro and the self-timer benches share.
+
+    The model's block runs write a copy under another name whose active cells have their bitline side
+    at VDD, so that a sink stands in for their current while their gates still load RWL.
+    """
+    lines = [f"* {name}: the replica column, {REPLICA_ACTIVE} cells reading 0 onto {bitline} and the rest holding 1 on RBL,",
+             "* and the replica word line's wire", "* written by scripts/gen_macro.py; do not edit",
+             f".subckt {name} RBL RWL VDD VSS", ""]
+    lines += [f"xr{row} {bitline} RWL VDD VSS vt_rbitcell" for row in range(REPLICA_ACTIVE)]
+    lines += [f"xr{row} RBL RWL VDD VSS vt_rbitcell_off" for row in range(REPLICA_ACTIVE, ROWS)]
+    lines += ["", f"cw_rwl RWL VSS {WIRE['wordline'] * wire_scale:.4g}f", f".ends {name}"]
     return "\n".join(lines) + "\n"
 
 
@@ -62,8 +73,8 @@ def macro(wire_scale=1.0, replica_scale=None):
             + [f"Q{i}" for i in range(BITS)] + ["READY", "VDD", "VDDC", "VSS"])
     lines = ["* vantram: 64 x 4 SRAM macro", "* written by scripts/gen_macro.py; do not edit",
              ".include build/ctrl/vt_ctrl.spice", ".include macro/vt_slice.spice", ".include macro/vt_colgroup.spice",
-             ".include macro/vt_array.spice"]
-    for cell in ("bitcell", "rbitcell", "precharge", "colmux", "coldec", "wdrv", "sa", "predec", "wldrv",
+             ".include macro/vt_array.spice", ".include macro/vt_replica.spice"]
+    for cell in ("bitcell", "rbitcell", "rbitcell_off", "precharge", "colmux", "coldec", "wdrv", "sa", "predec", "wldrv",
                  "detector", "timer", "dff", "dout", "header", "clamps", "pgood"):
         lines.append(f".include cells/vt_{cell}.spice")
     lines += ["", f".subckt vantram CLK {' '.join(pins)}", ""]
@@ -99,7 +110,8 @@ def macro(wire_scale=1.0, replica_scale=None):
     for bit in range(1, BITS):
         lines.append(f"xgroup{bit} " + " ".join(column_ports(bit)) + " vt_colgroup")
     lines.append("xarray " + " ".join(f"BL{c}" for c in range(COLUMNS)) + " " + " ".join(f"BLB{c}" for c in range(COLUMNS))
-                 + " " + " ".join(f"WL{r}" for r in range(ROWS)) + " RBL RWL VDD VSS vt_array")
+                 + " " + " ".join(f"WL{r}" for r in range(ROWS)) + " VDD VSS vt_array")
+    lines.append("xreplica RBL RWL VDD VSS vt_replica")
     lines += ["", "* replica sense path: RBL sees the mux, data line and write driver of a bit",
               "xrmux RBL VVDD VVDD VVDD VVDD VVDD VVDD VVDD VSS VVDD VVDD VVDD VSS VSS VSS VSS PRE_B RDL RDLB VVDD VDD VSS vt_colmux",
               "xrwdrv VSS VSS RDL RDLB VVDD VDD VSS vt_wdrv", ""]
@@ -113,7 +125,7 @@ def macro(wire_scale=1.0, replica_scale=None):
 
     lines.append("* estimated wire loads")
     loads = [(f"BL{c}", "bitline") for c in range(COLUMNS)] + [(f"BLB{c}", "bitline") for c in range(COLUMNS)]
-    loads += [("RBL", "bitline")] + [(f"WL{r}", "wordline") for r in range(ROWS)] + [("RWL", "wordline")]
+    loads += [("RBL", "bitline")] + [(f"WL{r}", "wordline") for r in range(ROWS)]
     loads += [(f"DL{b}", "dataline") for b in range(BITS)] + [(f"DLB{b}", "dataline") for b in range(BITS)]
     loads += [(f"P{half}{i}", "predecode") for half in "AB" for i in range(4)]
     loads += [(net, net) for net in ("GCLK", "PRE_B", "WLEN", "SAE", "WEN", "LAT", "DET")]
@@ -136,6 +148,7 @@ def main():
     parser.add_argument("--replica-scale", type=float, help="the replica column's estimates times this instead")
     args = parser.parse_args()
     Path(args.out, "vt_array.spice").write_text(array())
+    Path(args.out, "vt_replica.spice").write_text(replica(args.wire_scale))
     Path(args.out, "vantram.spice").write_text(macro(args.wire_scale, args.replica_scale))
 
 

@@ -61,6 +61,14 @@ def test_known_answer():
     assert found["controller"] == (pytest.approx(8 / 0.5),) * 2
 
 
+def test_replica_column_counts_as_array():
+    macro = MACRO.replace("xarray A B vt_array\n", "xarray A B vt_array\nxreplica A B vt_replica\n")
+    replica = ".subckt vt_replica A\nxr0 A vt_rbitcell\nxr1 A vt_rbitcell_off\n.ends\n"
+    found = {row[0]: row[1:3] for row in area_estimate.estimate(BOXES, macro, ARRAY + replica, CELLS, ["inv", "inv"],
+                                                                 {"inv": 4.0}, LIBRARY, 4)}
+    assert found["array"] == (pytest.approx(12 * 2.5),) * 2
+
+
 def test_kit_widths_are_scaled():
     assert area_estimate.gate_width(LIBRARY, "inv") == pytest.approx(2.0)
 

@@ -17,9 +17,11 @@ c1 BL3 VSS 10f
 c2 DL0 VSS 20f
 b1 BL3 DL0 i = (v(BL3) - v(DL0)) * (v(VDD, RSEL_B3) > 0.9 ? 1 : 1e-13)
 .ends vt_slice
-.subckt vt_array RBL VSS
-c1 RBL VSS 2f
+.subckt vt_array BL3 VSS
 .ends vt_array
+.subckt vt_replica RBL VSS
+c1 RBL VSS 2f
+.ends vt_replica
 .subckt vt_colmux A P1 P2 P3 P4 P5 P6 P7 SELECT D G
 c1 A G 12f
 b1 A D i = (v(A) - v(D)) * (v(P1, SELECT) > 0.9 ? 1 : 1e-13)
@@ -30,7 +32,8 @@ c1 D G 3f
 """
 MACRO = """.subckt vantram
 xslice BL3 DL0 RSEL_B3 VDD VSS vt_slice
-xarray RBL VSS vt_array
+xarray BL3 VSS vt_array
+xreplica RBL VSS vt_replica
 xrmux RBL VVDD VVDD VVDD VVDD VVDD VVDD VVDD VSS RDL VSS vt_colmux
 xrwdrv RDL VSS vt_wdrv
 cw_rdl RDL VSS 4f
