@@ -6,6 +6,9 @@ vantram timer mismatch bench: reads of rows 0 and 15 through the replica-timed s
 .include cells/vt_wdrv.spice
 .include cells/vt_sa.spice
 .include cells/vt_rbitcell.spice
+.include cells/vt_rbitcell_off.spice
+.include cells/vt_clamps.spice
+.include macro/vt_replica.spice
 .include cells/vt_predec.spice
 .include cells/vt_wldrv.spice
 .include cells/vt_detector.spice
@@ -296,41 +299,13 @@ cw_wsel2 WSEL2 0 8f
 cw_rsel3 RSEL_B3 0 8f
 cw_wsel3 WSEL3 0 8f
 
-* replica column, 8 active cells, as REPLICA_ACTIVE in scripts/gen_macro.py
-xrc0 RBL RWL VDD VSS vt_rbitcell
-xrc1 RBL RWL VDD VSS vt_rbitcell
-xrc2 RBL RWL VDD VSS vt_rbitcell
-xrc3 RBL RWL VDD VSS vt_rbitcell
-xrc4 RBL RWL VDD VSS vt_rbitcell
-xrc5 RBL RWL VDD VSS vt_rbitcell
-xrc6 RBL RWL VDD VSS vt_rbitcell
-xrc7 RBL RWL VDD VSS vt_rbitcell
-xrc8 RBL VSS VDD VSS vt_rbitcell
-xrc9 RBL VSS VDD VSS vt_rbitcell
-xrc10 RBL VSS VDD VSS vt_rbitcell
-xrc11 RBL VSS VDD VSS vt_rbitcell
-xrc12 RBL VSS VDD VSS vt_rbitcell
-xrc13 RBL VSS VDD VSS vt_rbitcell
-xrc14 RBL VSS VDD VSS vt_rbitcell
-xrc15 RBL VSS VDD VSS vt_rbitcell
+* replica column and RWL's wire from scripts/gen_macro.py, as in the macro
+xreplica RBL RWL VDD VSS vt_replica
 crbl RBL 0 5f
 xrwd VVDD VVDD WLEN RWL VVDD VDD VSS vt_wldrv
-crwl RWL 0 8f
-xrl0 VVDD VVDD RWL VDD VSS vt_bitcell
-xrl1 VVDD VVDD RWL VDD VSS vt_bitcell
-xrl2 VVDD VVDD RWL VDD VSS vt_bitcell
-xrl3 VVDD VVDD RWL VDD VSS vt_bitcell
-xrl4 VVDD VVDD RWL VDD VSS vt_bitcell
-xrl5 VVDD VVDD RWL VDD VSS vt_bitcell
-xrl6 VVDD VVDD RWL VDD VSS vt_bitcell
-xrl7 VVDD VVDD RWL VDD VSS vt_bitcell
-xrl8 VVDD VVDD RWL VDD VSS vt_bitcell
-xrl9 VVDD VVDD RWL VDD VSS vt_bitcell
-xrl10 VVDD VVDD RWL VDD VSS vt_bitcell
-xrl11 VVDD VVDD RWL VDD VSS vt_bitcell
-xrl12 VVDD VVDD RWL VDD VSS vt_bitcell
-xrl13 VVDD VVDD RWL VDD VSS vt_bitcell
-xrl14 VVDD VVDD RWL VDD VSS vt_bitcell
+
+* word-line clamps, CLAMP held low as the controller holds it while awake
+xclamps VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWL VDD VSS vt_clamps
 
 * replica sense path: the same mux and write driver as bit 0, and the stub of scripts/gen_macro.py
 xrmux RBL VVDD VVDD VVDD VVDD VVDD VVDD VVDD VSS VVDD VVDD VVDD VSS VSS VSS VSS PRE_B rdl rdlb VVDD VDD VSS vt_colmux
@@ -375,11 +350,7 @@ xiso IDLE VSS VSS VSS VDD VDD idle_iso sky130_fd_sc_hd__lpflow_inputiso1p_1
 .ic v(xhs0_12.Q)={vdd} v(xhs0_12.QB)=0 v(xhs15_0.Q)={vdd} v(xhs15_0.QB)=0 v(xhs15_1.Q)={vdd} v(xhs15_1.QB)=0 v(xhs15_2.Q)={vdd} v(xhs15_2.QB)=0
 .ic v(xhs15_3.Q)={vdd} v(xhs15_3.QB)=0 v(xhs15_4.Q)={vdd} v(xhs15_4.QB)=0 v(xhs15_5.Q)={vdd} v(xhs15_5.QB)=0 v(xhs15_6.Q)={vdd} v(xhs15_6.QB)=0
 .ic v(xhs15_7.Q)={vdd} v(xhs15_7.QB)=0 v(xhs15_8.Q)={vdd} v(xhs15_8.QB)=0 v(xhs15_9.Q)={vdd} v(xhs15_9.QB)=0 v(xhs15_10.Q)={vdd} v(xhs15_10.QB)=0
-.ic v(xhs15_11.Q)={vdd} v(xhs15_11.QB)=0 v(xhs15_12.Q)={vdd} v(xhs15_12.QB)=0 v(xrl0.Q)={vdd} v(xrl0.QB)=0 v(xrl1.Q)={vdd} v(xrl1.QB)=0
-.ic v(xrl2.Q)={vdd} v(xrl2.QB)=0 v(xrl3.Q)={vdd} v(xrl3.QB)=0 v(xrl4.Q)={vdd} v(xrl4.QB)=0 v(xrl5.Q)={vdd} v(xrl5.QB)=0
-.ic v(xrl6.Q)={vdd} v(xrl6.QB)=0 v(xrl7.Q)={vdd} v(xrl7.QB)=0 v(xrl8.Q)={vdd} v(xrl8.QB)=0 v(xrl9.Q)={vdd} v(xrl9.QB)=0
-.ic v(xrl10.Q)={vdd} v(xrl10.QB)=0 v(xrl11.Q)={vdd} v(xrl11.QB)=0 v(xrl12.Q)={vdd} v(xrl12.QB)=0 v(xrl13.Q)={vdd} v(xrl13.QB)=0
-.ic v(xrl14.Q)={vdd} v(xrl14.QB)=0
+.ic v(xhs15_11.Q)={vdd} v(xhs15_11.QB)=0 v(xhs15_12.Q)={vdd} v(xhs15_12.QB)=0
 
 * the default truncation tolerance took 50 to 80 ps steps across edges of about 50 ps, so it is tightened
 .option trtol=1
