@@ -28,6 +28,7 @@ import gen_macro  # noqa: E402
 import subckt  # noqa: E402
 
 K = gen_macro.REPLICA_ACTIVE
+REPLICA = ROOT / "macro" / "vt_replica.spice"
 ROWS = 16
 STEP = 0.01  # threshold step of the finite differences, V
 READS = {0: 5e-9, 15: 25e-9}  # row read and its clock edge
@@ -163,7 +164,6 @@ def array_state():
             nodes.append(f"v(xc{row}_{column}.Q)={'0' if zero else '{vdd}'} v(xc{row}_{column}.QB)={'{vdd}' if zero else '0'}")
     for row in READS:
         nodes += [f"v(xhs{row}_{cell}.Q)={{vdd}} v(xhs{row}_{cell}.QB)=0" for cell in range(13)]
-    nodes += [f"v(xrl{cell}.Q)={{vdd}} v(xrl{cell}.QB)=0" for cell in range(15)]
     return [".ic " + " ".join(nodes[index:index + 4]) for index in range(0, len(nodes), 4)]
 
 
@@ -225,18 +225,21 @@ def group_deck(header, netlist, cells, title, reads, replica_current=None):
     lines += [f"cw_{name} {name.upper()} 0 8f" for index in range(4) for name in (f"rsel_b{index}", f"wsel{index}")]
 
     # replica column, its word line and sense path
-    active = "RWL" if replica_current is None else "VSS"
-    lines += [f"xrc{cell} RBL {active if cell < K else 'VSS'} VDD VSS vt_rbitcell" for cell in range(ROWS)]
-    if replica_current is not None:
-        # the switched-off cells' gates stay on RWL through copies whose drains sit at VDD
-        lines += [f"xrg{cell} VDD RWL VDD VSS vt_rbitcell" for cell in range(K)]
+    if replica_current is None:
+        lines += [f".include {REPLICA}", "xreplica RBL RWL VDD VSS vt_replica"]
+    else:
+        # the active cells' gates stay on RWL in a copy of the column whose active cells draw from VDD,
+        # and their drains stay on RBL through cells whose word line is off
+        lines += gen_macro.replica(name="vt_replica_sink", bitline="VDD").strip().split("\n")
+        lines += ["xreplica RBL RWL VDD VSS vt_replica_sink"]
+        lines += [f"xrc{cell} RBL VSS VDD VSS vt_rbitcell" for cell in range(K)]
         # the surface is taken as a product of its full word-line row and its full bitline column
         full_wl = replica_current.grid[-1]
         by_bl = ", ".join(f"{v:.4g}, {i:.5g}" for v, i in zip(replica_current.inner, full_wl))
         by_wl = ", ".join(f"{v:.4g}, {i:.5g}" for v, i in zip(replica_current.outer, replica_current.grid[:, -1] / full_wl[-1]))
         lines += ["vsink RBL rbl_sink 0", f"bsink rbl_sink 0 i = {K} * pwl(v(RBL), {by_bl}) * pwl(v(RWL), {by_wl})"]
-    lines += ["crbl RBL 0 5f", "xrwd VVDD VVDD WLEN RWL VVDD VDD VSS vt_wldrv", "crwl RWL 0 8f"]
-    lines += [f"xrl{cell} VVDD VVDD RWL VDD VSS vt_bitcell" for cell in range(15)]
+    lines += ["crbl RBL 0 5f", "xrwd VVDD VVDD WLEN RWL VVDD VDD VSS vt_wldrv",
+              "xclamps VSS " + " ".join(f"WL{row}" for row in range(ROWS)) + " RWL VDD VSS vt_clamps"]
     lines += ["xrmux RBL VVDD VVDD VVDD VVDD VVDD VVDD VVDD VSS VVDD VVDD VVDD VSS VSS VSS VSS PRE_B rdl rdlb VVDD VDD VSS vt_colmux",
               f"crdl rdl 0 {gen_macro.REPLICA_STUB}f", f"crdlb rdlb 0 {gen_macro.REPLICA_STUB}f",
               "xrwdrv VSS VSS rdl rdlb VVDD VDD VSS vt_wdrv",
@@ -293,11 +296,11 @@ def skew_deck(header, netlist, wlen_time, wlen_level, vdd):
     lines += ["vsupply supply 0 {vdd}", "rvdd supply VDD 1", "rvvdd supply VVDD 1", "vground VSS 0 0",
               f"vwlen WLEN 0 pwl({points})",
               "xwd VVDD VVDD WLEN WL0 VVDD VDD VSS vt_wldrv", "cwl0 WL0 0 8f",
-              "xrwd VVDD VVDD WLEN RWL VVDD VDD VSS vt_wldrv", "crwl RWL 0 8f"]
-    # 13 cells of the other bits and 4 of bit 0 on the row, 15 cells and the active replica cells on RWL
+              "xrwd VVDD VVDD WLEN RWL VVDD VDD VSS vt_wldrv", f".include {REPLICA}"]
+    # 13 cells of the other bits and 4 of bit 0 on the row, the replica column with RBL at VDD on RWL
     lines += [f"xrow{cell} VVDD VVDD WL0 VDD VSS vt_bitcell" for cell in range(17)]
-    lines += [f"xrl{cell} VVDD VVDD RWL VDD VSS vt_bitcell" for cell in range(15)]
-    lines += [f"xrc{cell} VDD RWL VDD VSS vt_rbitcell" for cell in range(K)]
+    lines += ["xreplica VDD RWL VDD VSS vt_replica",
+              "xclamps VSS WL0 " + " ".join(["VSS"] * (ROWS - 1)) + " RWL VDD VSS vt_clamps"]
     half = f"{vdd / 2:.6g}"
     measure = [f"tran 1p {wlen_time[-1]:.6g}", f"meas tran t_row when v(WL0)={half} rise=1",
                f"meas tran t_replica when v(RWL)={half} rise=1"]

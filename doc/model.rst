@@ -61,10 +61,12 @@ Parameters and where they come from
    * - trip point
      - DC sweep of the detector, and with each device stepped
    * - Q(dV) of the replica bitline, t_u, word-line shapes
-     - the timer's column group read once, with the replica cells replaced by
-       a sink that draws k times the measured replica current; the sink's
-       charge against RBL's drop from VDD to the trip includes the detector's
-       gate charge during the swing
+     - the timer's column group read once, with the active replica cells'
+       current replaced by a sink that draws k times the measured replica
+       current, while a copy of the generated replica column keeps every
+       cell's gates on RWL; the sink's charge against RBL's drop from VDD to
+       the trip includes the detector's gate charge and the current that the
+       cells holding 1 feed back into RBL during the swing
    * - Q(dV) of the bitline and data line
      - sinks draining BL3 and DL of bit 0's column from VDD towards VSS,
        integrated into charge curves
