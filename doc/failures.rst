@@ -219,3 +219,20 @@ Delay cells as the controller's port buffers
   The flow's buffer_ports chose clkdlybuf4s15_1 for SLEEP, VGOOD, RGOOD, READY
   and HDR_OFF, which delays READY's fall after SLEEP rises. The flow now names
   buf_2 as the port buffer.
+
+Replica cells holding 1 hold RBL up
+  With all 16 replica cells on RWL, the eight holding 1 on RBL conduct from Q
+  into RBL once RBL is below about VDD less a threshold, so RBL stops 0.1 to
+  0.35 V above VSS until RWL falls, and the detector's input never reaches
+  VSS. At ss_m20C_1v62 in the macro this added 23 ps to WL15 to DET and 12 ps
+  to DET to SAE, beside the 33 ps that the full RWL load was meant to add, and
+  the timer bench's untracked share rose by 0.03 to 0.06 at every corner. The
+  rows are still met, so no change was made; the cells' Q side is tied, not
+  latched, because RBL at that level would write a latched 1.
+
+Replica cells holding 1 with one gate on RWL rejected
+  Keeping the RBL-side pass gate of the eight cells holding 1 at VSS, with
+  only the other gate on RWL, leaves RBL alone, but RWL then led row 0's word
+  line by 9 ps at ss_m20C_1v62 in the timer bench, against 2 ps with both
+  gates on RWL, and the untracked share reached 0.48 at ff_085C_1v98 and
+  sf_085C_1v62. Both gates stay on RWL.
