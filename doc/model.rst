@@ -109,6 +109,16 @@ model's differential rises from 242 to 552 mV, past the 400 mV ceiling of row
 model_dv_sae_max, while the model still agrees with the transistors within
 1% (``signoff sim`` of the model bench on a patched copy).
 
+The model computes one differential for both rows, from row 0's word line
+in the timer's block run, and compares it with the transistor read of each
+row. The model therefore does not follow the few millivolts by which row 15's
+read differs from row 0's, and that difference shows as the gap between ``dv_err_row0_pct`` and
+``dv_err_row15_pct``, both printed. At tt_025C_1v80 (``signoff sim`` of the
+model bench on commit 9c140c4, this machine) the model gave 242.9 mV against
+243.9 mV for row 0 and 235.1 mV for row 15, errors of 0.4% and 3.3%, so the
+shared word line accounts for about 3 points of the 3.3% that the row
+judges.
+
 The model bench takes 75 to 96 s of CPU a corner on this machine, most of it
 in the transistor read and the timer's block run.
 
