@@ -255,3 +255,14 @@ Replica cells holding 1 with one gate on RWL rejected
   line by 9 ps at ss_m20C_1v62 in the timer bench, against 2 ps with both
   gates on RWL, and the untracked share reached 0.48 at ff_085C_1v98 and
   sf_085C_1v62. Both gates stay on RWL.
+
+Sleep current still falling after a real entry
+  Entered from the awake macro, the gated rail was left to leak down: 4 us
+  after entry at ff_085C_1v98 VVDD was still at 1.07 V and the sleep current
+  fell from 130 to 67 nA between the window's second and last quarters. The
+  header now pulls VVDD to VSS while HDR_OFF is high (a minimum nfet), which
+  brought VVDD to 35 uV, but the bitlines and data lines, floating at about
+  0.4 V after the precharges let go, leak down over microseconds and the
+  junction charge of the wells around them still moved the current by 19%
+  over a 4 us window. The window is now 16 us, over which the current moved
+  by 2.6% (28 nA), and the run took 13 minutes.

@@ -400,7 +400,7 @@ def wake():
     return "\n".join(lines) + "\n"
 
 
-SLEEP_SETTLE = 4e-6
+SLEEP_SETTLE = 16e-6
 # the clock stops low this long before SLEEP rises, as a hub that halts its clock first
 SLEEP_AFTER_STOP = 60e-9
 
@@ -410,8 +410,11 @@ def sleep():
 
     The macro wakes from power-up, reads one word, and its clock stops low at the
     next falling edge; SLEEP rises 60 ns later, so entry has no clock edge to wait
-    for. The gated rail then falls from VDD by leakage alone, and the drift between
-    the windows shows that the current is no longer changing.
+    for. The header pulls VVDD to VSS in sleep, and the bitlines and data lines then
+    leak down from about 0.4 V, charging the wells' junctions as they go, so the
+    current falls towards its settled value. At ff_085C_1v98 it still fell by 19%
+    between the quarters of a 4 us window and by 2.6% over 16 us; the drift between
+    the windows shows that it is no longer changing.
 
     A, D and WE are held high in sleep, so the current into those pins shows
     any path from a pin into the gated rail.
