@@ -148,8 +148,9 @@ Cases from a second reading
        record, CLAMP, ISO and HDR_OFF would rise as GCLK starts a write.
      - serious
      - Entry waits until both the enable flop and the busy record are clear,
-       so that access is performed and completes. CLK must fall once after
-       SLEEP rises before the clock may stop (datasheet, Pins).
+       so that access is performed and completes. This fix needed a falling
+       CLK edge after SLEEP rose; the arbiter of finding C1 replaced it, and
+       entry now waits on the arbiter's decision and the busy record.
      - sleep-entry sweep on transistors (row ``sleep_entry_errors``);
        Icarus sweep of SLEEP across CLK (``ctrl_bench``, row
        ``logic_bench``)
@@ -302,3 +303,137 @@ netlists and the benches below.
        for the differential. The model must take the charge from VDD to the
        trip from a transient block run, not from the AC figure.
      - row ``replica_cap_match``; the model's block runs (pending ``model``)
+
+Review of the arbitrated clock gate and the replica word line
+-------------------------------------------------------------
+
+Held-out runs of the landed macro found that sleep entry waited for a falling
+CLK edge, and a reading of the changed plan found the races of a gate latch,
+the pin rule that arbitration breaks, Icarus's silent timing checks and the
+light replica word line (rows C1 to C5). The clock gate chosen (a
+mutual-exclusion arbiter on VDDC, ``cells/vt_arbiter.spice``, beside the
+synthesised controller) was then reviewed by reading, hand calculation and a
+few small decks, with only the specification and the changed plan (rows A1 to
+A7). Each finding was checked before the design was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With CLK stopped low 60 ns before SLEEP rose and SLEEP high for 1.5 us
+       at ff_085C_1v98, HDR_OFF and CLAMP stayed low and VDD drew 9.35 uA,
+       because the enable flop moved only at a falling CLK edge and entry
+       waited for it. With CLK stopped high the same, with GCLK held high.
+     - serious
+     - Entry waits on the arbiter's decision, not on a clock edge: the stop's
+       grant, or the clock's grant with no access behind it, or the end of
+       the access of the grant now held (a flop set by IDLE's return while
+       the clock holds the grant).
+     - sleep bench entering from the awake macro with the clock stopped
+       (rows ``sleep_current``, ``sleep_retention``, ``sleep_settled``);
+       row ``sleep_entry_stopped_errors``; the Icarus cases with the clock
+       stopped low and high (``ctrl_bench``, row ``logic_bench``)
+   * - C2
+     - A gate latch with a stated setup, a timeout or entry on a clear busy
+       record lets a rising edge meet the gate's closing: at ss cold SLEEP
+       0.1 ns before an edge gives a runt GCLK and some of the eleven
+       registers capture.
+     - serious
+     - A mutual-exclusion element decides between CLK rising and the stop
+       request, with a filter so that neither grant shows while it is
+       undecided; GCLK is CLK and the clock's grant and the enable.
+     - arbiter bench at ss_m20C_1v62 and ff_085C_1v98 (rows
+       ``arbiter_split_captures``, ``arbiter_runt_pulses``,
+       ``arbiter_entry_misses``)
+   * - C3
+     - The pin rule promised an access for an edge with READY high at the
+       falling edge before it, which arbitration may drop.
+     - moderate
+     - An edge starts an access only if READY is high at that edge; an edge
+       that meets SLEEP rising starts a whole access or none (datasheet,
+       Pins).
+     - row ``sleep_entry_errors`` with SLEEP 1 ns and 0.1 ns before a write
+       edge, and write edges through entry and sleep
+   * - C4
+     - Icarus ignores ``$setup`` and ``$hold``, so a behavioural view could not
+       rely on them to flag a change inside the window.
+     - moderate
+     - None yet: the behavioural view is not built. Its window check is to be
+       in its own code, with the datasheet's signed setup and hold.
+     - none yet
+   * - C5
+     - RWL carried only the eight active replica cells and led a real word
+       line by about 17 ps at ss cold; the timer bench's RWL carried 23 cells
+       and no clamp.
+     - moderate
+     - All 16 replica cells take RWL, the eight inactive ones holding 1 on
+       the RBL side (``cells/vt_rbitcell_off.spice``), and one generated
+       replica column (``macro/vt_replica.spice``) loads RWL in the macro,
+       the timer benches and the model's block runs, with the clamp. The
+       cells holding 1 pull RBL up once it falls a threshold below VDD, which
+       the plan did not expect: the trip came 23 ps later at ss cold and the
+       untracked share rose by 0.03 to 0.06, with every row still met.
+     - timer bench rows at every corner (before and after in the self-timer
+       reference); read bench (``tcq``, ``bl_diff``); model bench
+   * - A1
+     - The enable flop rises at a falling CLK edge while the clock's grant is
+       still falling; with the grant's net loaded, a deck showed a partial
+       GCLK pulse at ff hot.
+     - serious
+     - CLK is an input of the gate (GCLK is CLK and the grant and the
+       enable), so a late grant's fall is masked.
+     - wake bench over clock phases at every corner (row
+       ``wake_gclk_pulse``); arbiter bench
+   * - A2
+     - A grant that comes late while the mutex resolves clocks the registers
+       after the pins' hold time; at ss cold a 1 ps meet delays the grant by
+       0.69 ns.
+     - serious
+     - The datasheet's rule: where SLEEP may rise within the arbitration
+       window of an edge, A, D and WE must stay until CLK falls. A grant
+       later than CLK's fall is lost, so no access starts.
+     - arbiter bench prints the longest grant delay (``grant_delay_max_ns``)
+   * - A3
+     - A SLEEP pulse about as short as the awake latch's switching time gives
+       its reset a runt, which can leave the busy record's two flops
+       different.
+     - moderate
+     - The datasheet requires SLEEP, once raised, to stay high for at least
+       one clock period, longer than an access, so entry always completes.
+     - Icarus SLEEP pulses (``ctrl_bench``)
+   * - A4
+     - The stock flow could merge the awake latch's NOR pair and map the
+       isolation cell to a plain gate.
+     - moderate
+     - The latch and the isolation cell are instantiated cells kept through
+       synthesis and the flow; IDLE's isolated clock is constrained.
+     - controller flow (rows ``flow_violations`` and the slack rows)
+   * - A5
+     - The enable flop's clear is released asynchronously near a falling
+       edge.
+     - moderate
+     - Accepted: the flop then has half a period to resolve before CLK
+       rises, and CLK in the gate masks it while CLK is low.
+     - wake bench phases 0.05 ns before and 0.8 ns and 2.5 ns after a
+       falling edge, every corner
+   * - A6
+     - READY returns high without a falling edge when a SLEEP pulse ends
+       before the stop is granted.
+     - minor
+     - Covered by the minimum SLEEP high time of A3, after which entry has
+       cleared the enable.
+     - Icarus SLEEP pulses (``ctrl_bench``)
+   * - A7
+     - CLAMP and ISO are not ordered before HDR_OFF.
+     - minor
+     - Accepted: the header now pulls VVDD to VSS through a minimum nfet,
+       which takes tens of nanoseconds, against a gate delay between the
+       three signals.
+     - sleep-entry rows; sleep bench
+
