@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "ctrl" / "vt_ctrl_tb.sv"
 RTL = ROOT / "rtl" / "vt_ctrl.sv"
+ARBITER = ROOT / "cells" / "vt_arbiter.v"
 SYNTH = ROOT / "scripts" / "synth_ctrl.tcl"
 CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 
@@ -66,7 +67,7 @@ def summary(text, log):
 def bench_pass(label, design, work, extra_defines=()):
     image = work / f"{label}.vvp"
     run([tool("iverilog"), "-g2012", *DEFINES, *extra_defines, "-o", str(image), str(BENCH),
-         str(design), *map(str, kit_models())], work / f"{label}_compile.log")
+         str(ARBITER), str(design), *map(str, kit_models())], work / f"{label}_compile.log")
     log = work / f"{label}.log"
     text = run([tool("vvp"), "-n", str(image)], log)
     counts = summary(text, log)

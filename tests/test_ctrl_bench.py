@@ -28,3 +28,18 @@ def test_missing_tool_is_an_error(monkeypatch):
     monkeypatch.setenv("PATH", "")
     with pytest.raises(ctrl_bench.BenchError, match="iverilog"):
         ctrl_bench.tool("iverilog")
+
+
+def test_arbiter_model_is_compiled(monkeypatch, tmp_path):
+    commands = []
+
+    def record(command, log, env=None):
+        commands.append(command)
+        return "failures: 0\nunknown_outputs: 0\n"
+
+    monkeypatch.setattr(ctrl_bench, "run", record)
+    monkeypatch.setattr(ctrl_bench, "tool", lambda name: name)
+    monkeypatch.setattr(ctrl_bench, "kit_models", lambda: [])
+    ctrl_bench.bench_pass("rtl", ctrl_bench.RTL, tmp_path)
+    assert str(ctrl_bench.ARBITER) in commands[0]
+    assert ctrl_bench.ARBITER.is_file()
