@@ -238,3 +238,35 @@ Failed measure in the model bench
   gone on with a figure from an earlier run. The bench's runner stops on
   ngspice's ``Error: measure`` line, as it does on any error, and a test runs a
   deck with such a measure to show it.
+
+Arbiter model's grants stayed unknown
+  The first behavioural arbiter tested its two requests with ``$isunknown`` on
+  their concatenation. Icarus 13 returns 1 for a concatenation whatever its
+  bits, so the model took every change as an unknown request and both grants
+  stayed unknown. Each request is now tested alone.
+
+Arbiter model granted both sides
+  The first model scheduled each grant's fall in a ``fork ... join_none`` inside
+  an automatic task. Icarus 13 did not keep the task's arguments for the forked
+  thread once the task returned, so the stop grant's fall landed on the clock
+  grant, and the clock grant then rose with the stop grant still high (132
+  failures in sleep_sweep and idle_lag, in both passes). Every delayed event is
+  now a nonblocking assignment with a delay, and a grant shows only if the
+  ticket it carries is still the latest.
+
+Controller's done flop unconstrained
+  After the arbiter's grants became inputs, ctrl_flow stopped on
+  ``done$_DFF_PN0_/D`` as an unconstrained endpoint, because CLK_GRANT had no
+  clock or input delay. CLK_GRANT is now the grant clock, with the arbiter's
+  0.10 to 0.33 ns after CLK as its source latency, and STOP_GRANT is
+  asynchronous like SLEEP.
+
+Grant clock from the start of the flow
+  Declared before CTS, the grant clock reached request through the gate beside
+  clk and gave a false request-to-request setup of -0.87 ns from clk to grant,
+  and CTS built a tree of three clkbuf_8 on CLK_GRANT, which delays GCLK's
+  rising edge. The grant clock is now declared with gclk once the tree is
+  built and stopped at gclk_driver's input. A single waveform at 0.33 ns would
+  also have left the setup check of the enable at the gate and the hold check
+  of done's D optimistic by the 0.23 ns earlier grant at ff, so the grant takes
+  a source latency range instead.
