@@ -1,9 +1,7 @@
 `timescale 1ns / 1ps
 
-// Behavioural model of the vt_arbiter leaf for the controller's Icarus testbench. It is not a view
-// that any flow reads. Requests that rise less than WINDOW apart leave the pair undecided, and the
-// decision shows RESOLVE_TIME after the later rise. Undecided pairs go to the clock and the stop in
-// turn, starting with the side that FIRST_PICK names (0 clock, 1 stop), so a run is repeatable.
+// Only the controller's Icarus testbench reads this model. Undecided pairs go to the clock and the
+// stop in turn, starting with the side that FIRST_PICK names (0 clock, 1 stop), so a run repeats.
 module vt_arbiter #(
     parameter real GRANT_DELAY = 0.33,
     parameter real RELEASE_DELAY = 0.25,
@@ -35,7 +33,7 @@ module vt_arbiter #(
     CLK_GRANT  = 1'bx;
     STOP_GRANT = 1'bx;
     if (!(WINDOW < GRANT_DELAY && RELEASE_DELAY < GRANT_DELAY && GRANT_DELAY < RESOLVE_TIME))
-      $fatal(1, "vt_arbiter: needs WINDOW and RELEASE_DELAY below GRANT_DELAY, and GRANT_DELAY below RESOLVE_TIME");
+      $fatal(1, "vt_arbiter: WINDOW and RELEASE_DELAY must be below GRANT_DELAY, and that below RESOLVE_TIME");
   end
 
   function automatic void drive(input int side, input logic level);
