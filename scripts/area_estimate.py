@@ -80,7 +80,7 @@ def estimate(boxes, macro_text, array_text, cell_text, controller_cells, library
     if "vt_replica" in top:
         array += instances(array_text, "vt_replica")
     undrawn = [name for name in top if name in ("vt_wdrv", "vt_colmux", "vt_predec", "vt_wldrv", "vt_coldec",
-                                                "vt_timer", "vt_dff", "vt_dout", "vt_header", "vt_pgood", "vt_clamps")]
+                                                "vt_timer", "vt_dff", "vt_dout", "vt_header", "vt_pgood", "vt_clamps", "vt_arbiter")]
     undrawn_width = sum(gate_width(cell_text, name) for name in undrawn)
     missing = sorted(set(controller_cells) - set(library))
     if missing:
