@@ -26,8 +26,9 @@ Pins
      - Function
    * - CLK
      - in
-     - A rising edge starts one access (a read when WE is low) if READY was
-       high at the falling edge before it.
+     - A rising edge starts one access (a read when WE is low) only if READY
+       is high at that edge. An edge that meets SLEEP rising starts a whole
+       access or none.
    * - A[5:0]
      - in
      - A[5:2] selects one of 16 rows, A[1:0] one column of each bit's 4:1 mux.
@@ -36,8 +37,9 @@ Pins
      - Write data and write enable, sampled with A at the rising edge.
    * - SLEEP
      - in
-     - High requests sleep. It may change at any time. CLK must fall once
-       after SLEEP rises before the clock may stop.
+     - High requests sleep. It may rise or fall at any time, with the clock
+       running or stopped low or high. Once raised, it must stay high for at
+       least one clock period (20 ns).
    * - Q[3:0]
      - out
      - Data of the last read, held through writes, valid until SLEEP rises,
@@ -45,8 +47,7 @@ Pins
    * - READY
      - out
      - Falls at once when SLEEP rises; rises at a falling edge of CLK once a
-       read would be right, or at once when a SLEEP pulse ends before the
-       falling edge that would close the clock gate.
+       read would be right.
    * - VDD, VSS
      -
      - The rail, 1.62 to 1.98 V.
@@ -56,10 +57,16 @@ Pins
        that its current can be measured apart.
 
 A, D and WE change while CLK is low and meet setup and hold around the rising
-edge. With the clock running, SLEEP stops accesses from the rising edge after
-the next falling edge, so one access can still be performed after SLEEP rises,
-and it completes normally. The array powers up holding random data, and the
-macro wakes by itself if SLEEP is low at power-up.
+edge. An access that has started always completes. SLEEP and the clock meet
+in an arbiter, which decides between CLK rising and the stop: if SLEEP rises
+well before an edge, the edge starts no access, and if it rises well after, the
+edge's access is performed and completes normally. Within the arbitration
+window between the two (ARBWINDOW), the edge starts a whole access or none,
+and the access, where there is one, may start late while the arbiter resolves
+(GRANTDELAY). A host that may raise SLEEP near an edge must therefore hold A,
+D and WE until CLK falls after that edge. The host must not count on an edge
+after it raises SLEEP. The array powers up holding random data, and the macro
+wakes by itself if SLEEP is low at power-up.
 
 Operation
 ---------
@@ -84,13 +91,19 @@ one column of each bit. On a write the other 12 columns of the row see a read.
 Sleep and wake
 --------------
 
-When SLEEP rises, READY falls at once. At the next falling edge of CLK the
-clock gate's enable clears, so no access starts after the rising edge that
-follows. Once no access is in flight (the controller's busy record is clear),
-or at once if VGOOD is low, the controller raises CLAMP (word line clamps on)
-and ISO (Q low, GCLK forced off), then HDR_OFF, which turns the header off.
-No CLK edge is needed after the first falling one, so the clock may stop high
-or low.
+When SLEEP rises, READY falls at once. The clock gate is a mutual-exclusion
+arbiter on VDDC (``vt_arbiter``) between CLK rising and the stop request: a
+GCLK pulse is CLK while the clock holds the arbiter's grant, so it is whole or
+absent, and a metastability filter shows neither grant while the arbiter is
+undecided. Once the stop holds the grant, no edge passes until wake. Entry
+needs no clock edge. Once the arbiter has decided (the stop holds the grant,
+or the clock holds it with no access behind it, or the access of the clock's
+grant has ended) and no access is in flight (the controller's busy record is
+clear), or at once if VGOOD is low, the controller raises CLAMP (word line
+clamps on) and ISO (Q low, GCLK forced off), then HDR_OFF, which turns the
+header off. With the clock stopped high, GCLK therefore falls once the access
+of its edge is over. The header then pulls VVDD to VSS through a small nfet,
+so the periphery sits at known levels and the sleep current settles.
 
 When SLEEP falls, HDR_OFF falls and VVDD soft-starts while CLAMP, ISO and PRST
 hold the periphery idle with both precharges on and the output latches
@@ -144,7 +157,8 @@ Area
 ----
 
 The read slice is 15.75 um wide and 41.48 um tall (653.3 um^2). The rest of
-the macro is not drawn, so its area is an estimate (``make area``,
+the macro is not drawn, so its area is an estimate (``make area`` on commit
+9adbd9d,
 ``scripts/area_estimate.py``): the array at the drawn tile's pitch, each bit's
 column periphery at the drawn slice's area, the undrawn periphery from its
 gate width at two densities (the kit's standard cells and the drawn slice),
@@ -165,13 +179,13 @@ count the wiring between blocks.
      - 2,359
      - 4 bits at the slice's 589.7 um^2 outside its tile
    * - other periphery
-     - 2,240 to 9,508
-     - 1,464 um of gate width at 1.53 to 6.50 um^2 per um
+     - 2,315 to 9,620
+     - 1,481 um of gate width at 1.56 to 6.50 um^2 per um
    * - controller
-     - 308
-     - 18 standard cells
+     - 393
+     - 22 standard cells
    * - macro
-     - 7,069 to 14,337
+     - 7,229 to 14,534
      - sum of the above, without the wiring between blocks
 
 Layout
