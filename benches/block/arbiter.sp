@@ -149,8 +149,8 @@ while sweep le 4
       let held = 1
     end
 
-    * clock
-    let clock_after = supply * (1 - held)
+    * clock, falling 10 ns after the edge under test unless held high
+    let clock_after = supply * held
     let c0 = edge - 0.05e-9
     let c1 = edge + 0.05e-9
     let c2 = edge + 9.95e-9
