@@ -11,9 +11,9 @@ rvddc supply VDDC 1
 vground VSS 0 0
 vbench bench 0 {vdd}
 
-* bench sources, altered before each run: CLK at 50 MHz starting high, so the enable flop opens
-* the gate at 0.5 ns and the warm-up edge at 3 ns starts one access with the registers' data low;
-* the edge under test follows at 23 ns in the running case. SLEEP has the same edge as CLK.
+* bench sources, altered before each run. CLK runs at 50 MHz and starts high, so the enable flop
+* opens the gate at 0.5 ns and the warm-up edge at 3 ns starts one access with the registers' data
+* low. The edge under test follows at 23 ns in the running case. SLEEP has the same edge as CLK.
 vclk clk_src 0 pwl(0 {vdd} 0.45n {vdd} 0.55n 0 2.95n 0 3.05n {vdd} 12.95n {vdd} 13.05n 0
 + 22.95n 0 23.05n {vdd} 32.95n {vdd} 33.05n 0 42.95n 0 43.05n {vdd})
 vsleep sleep_src 0 pwl(0 0 22.95n 0 23.05n {vdd})
@@ -56,7 +56,7 @@ cw_q10 q10 VSS 5f
 
 * IDLE from a stand-in for the self-timer: a flop set at GCLK rising clears itself through a delay
 * chain, so IDLE falls just after GCLK rises and rises one access later however long GCLK stays high.
-* Four loaded delay cells give about 8 ns at ss_m20C_1v62 and 4 ns at ff_085C_1v98. The NAND
+* Four loaded delay cells give 7.6 ns at ss_m20C_1v62 and 3.3 ns at ff_085C_1v98. The NAND
 * releases the reset as soon as the flop has cleared, ready for the next edge.
 xaccess GCLK VVDD access_reset_b VSS VSS VVDD VVDD access sky130_fd_sc_hd__dfrtp_1
 xdelay1 access VSS VSS VVDD VVDD access1 sky130_fd_sc_hd__clkdlybuf4s50_1
@@ -71,8 +71,8 @@ xclear access access4 VSS VSS VVDD VVDD access_reset_b sky130_fd_sc_hd__nand2_1
 xidle access VSS VSS VVDD VVDD IDLE sky130_fd_sc_hd__inv_2
 cw_idle IDLE VSS 10f
 
-* the solver's own truncation tolerance lets one step span several gate transitions and gave false
-* runts in trial runs, so it is tightened; device bypass changed no figure and saves a third of the time
+* The default truncation tolerance let one step span several gate transitions and gave false runts
+* in trial runs, so it is tightened. Device bypass changed no figure and saves a third of the time.
 .option trtol=1 bypass=1
 
 .control
