@@ -238,3 +238,44 @@ Failed measure in the model bench
   gone on with a figure from an earlier run. The bench's runner stops on
   ngspice's ``Error: measure`` line, as it does on any error, and a test runs a
   deck with such a measure to show it.
+
+Stand-in delay cells stopped the slow corner
+  The first stand-in for the self-timer in the arbiter bench was a chain of
+  dlygate4sd3_1 cells. Their 0.42/0.5 pfet_01v8_hvt failed the BSIM4
+  parameter check of the kit's ss models (negative Dsub and Pclm, a fatal
+  error) before the transient started. The stand-in is built from
+  clkdlybuf4s50_1 cells, whose devices load at both corners.
+
+Arbiter bench too slow with a reset per run
+  The first arbiter bench changed its stimulus with ``alterparam``, which needs
+  a ``reset`` that expands the netlist and the kit's models again (2.7 s), and
+  simulated 84 ns with a 20 ps maximum step (17.5 s). About 20 s a run made
+  over an hour a corner. The sources are now changed in place with ``alter``,
+  a run ends 12 ns after the later of the edge and SLEEP, the stand-in's chain
+  is four loaded cells instead of twelve, and device bypass is on, which brings
+  a run to 6 to 7 s.
+
+False runts from long solver steps
+  With the default ``trtol`` and a 1 ns maximum step, a run at ff_085C_1v98
+  with SLEEP 24 ps after CLK took steps of 240 and 200 ps while the stand-in
+  cleared itself. Within one step the IDLE isolation output, the acknowledge
+  and done flops and the awake latch all switched while IDLE was still low,
+  so GCLK fell 0.2 ns before IDLE rose and the run counted a runt (0.7 ns
+  early at ss_m20C_1v62). Runs with a 5 ps maximum step show neither runt. The
+  bench now runs with ``trtol=1`` and a breakpoint every 10 ps while the
+  arbiter decides.
+
+Breakpoint list overran its vector
+  The arbiter bench's list of 10 ps points on SLEEP's source spanned the 17 ns
+  from the edge to SLEEP in a stopped-high run, wrote past the end of its
+  vector and crashed ngspice (corrupted double-linked list). The points are
+  now placed only in the two swept cases, where SLEEP and the edge are at most
+  0.5 ns apart.
+
+Clock held high in the running sweeps
+  The first whole runs of the arbiter bench took the clock's level after the
+  edge under test from an inverted flag, so the running and restarted sweeps
+  held CLK high after that edge and the stopped-high runs let it fall. The
+  stopped-high lines of the log showed GCLK falling 10 ns after the edge with
+  SLEEP still low. The flag was corrected, and the figures under Clock
+  arbiter, Results, come from the corrected bench.
