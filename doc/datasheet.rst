@@ -61,9 +61,11 @@ edge. An access that has started always completes. SLEEP and the clock meet
 in an arbiter, which decides between CLK rising and the stop: if SLEEP rises
 well before an edge, the edge starts no access, and if it rises well after, the
 edge's access is performed and completes normally. Within the arbitration
-window between the two (ARBWINDOW), the edge starts a whole access or none,
+window between the two (SLEEP from 19 ps before to 3 ps after the edge at the pins, found in 10 ps steps at
+ss_m20C_1v62 and ff_085C_1v98 by the arbiter bench on commit 9644f69), the edge starts a whole access or none,
 and the access, where there is one, may start late while the arbiter resolves
-(GRANTDELAY). A host that may raise SLEEP near an edge must therefore hold A,
+(GCLK rose up to 0.89 ns after CLK at ss_m20C_1v62 in that run, against 0.65 ns
+with SLEEP clear of the edge). A host that may raise SLEEP near an edge must therefore hold A,
 D and WE until CLK falls after that edge. The host must not count on an edge
 after it raises SLEEP. The array powers up holding random data, and the macro
 wakes by itself if SLEEP is low at power-up.
@@ -127,8 +129,8 @@ Timing and electrical figures
 The per-corner figures are in the tables below, written by
 ``scripts/plot_datasheet.py`` from the figures of one whole sign-off run. The
 setup and hold of A, D and WE are taken at a 10% push-out of the input
-register's clock-to-Q, for both data edges, at the CLK pin. The clock gate
-delays GCLK by about 0.3 ns, so data may still change shortly after CLK
+register's clock-to-Q, for both data edges, at the CLK pin. The arbiter and
+the clock gate delay GCLK by about 0.65 ns at ss_m20C_1v62, so data may still change shortly after CLK
 rises: a negative setup is the true figure. tcq is the worst read of both data
 values from the CLK pin to Q at half the rail.
 

@@ -348,9 +348,10 @@ A7). Each finding was checked before the design was changed.
      - A mutual-exclusion element decides between CLK rising and the stop
        request, with a filter so that neither grant shows while it is
        undecided; GCLK is CLK and the clock's grant and the enable.
-     - arbiter bench at ss_m20C_1v62 and ff_085C_1v98 (rows
-       ``arbiter_split_captures``, ``arbiter_runt_pulses``,
-       ``arbiter_entry_misses``)
+     - arbiter bench at ss_m20C_1v62 and ff_085C_1v98, SLEEP in 10 ps steps
+       across a running and a restarted edge and the clock stopped high
+       (rows ``arbiter_split_captures``, ``arbiter_runt_pulses``,
+       ``arbiter_entry_misses``, 0 at both corners on commit 9644f69)
    * - C3
      - The pin rule promised an access for an edge with READY high at the
        falling edge before it, which arbitration may drop.
@@ -398,7 +399,9 @@ A7). Each finding was checked before the design was changed.
      - The datasheet's rule: where SLEEP may rise within the arbitration
        window of an edge, A, D and WE must stay until CLK falls. A grant
        later than CLK's fall is lost, so no access starts.
-     - arbiter bench prints the longest grant delay (``grant_delay_max_ns``)
+     - arbiter bench prints the longest grant delay (``grant_delay_max_ns``,
+       0.89 ns at ss_m20C_1v62 against 0.65 ns clear of the edge, commit
+       9644f69); the resolution below its 10 ps step is not simulated
    * - A3
      - A SLEEP pulse about as short as the awake latch's switching time gives
        its reset a runt, which can leave the busy record's two flops
