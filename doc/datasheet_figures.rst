@@ -1,4 +1,4 @@
-.. written by scripts/plot_datasheet.py from the CI run of 7228a87; do not edit
+.. written by scripts/plot_datasheet.py from the CI run of 1794bf8; do not edit
 
 .. list-table:: Timing (macro with the extracted slice; setup and hold from the input register's block bench, schematic)
    :header-rows: 1
@@ -10,30 +10,30 @@
      - tcq (ns)
      - t_wake (ns)
    * - tt_025C_1v80
-     - -0.12
-     - 0.18
-     - 2.10
-     - 34.7
+     - -0.32
+     - 0.38
+     - 2.32
+     - 35.0
    * - ss_m20C_1v62
-     - -0.22
-     - 0.34
-     - 3.22
-     - 35.9
+     - -0.53
+     - 0.63
+     - 3.58
+     - 38.0
    * - ff_085C_1v98
-     - -0.09
-     - 0.13
-     - 1.60
-     - 33.4
+     - -0.25
+     - 0.28
+     - 1.77
+     - 33.6
    * - fs_m20C_1v62
-     - -0.18
-     - 0.23
-     - 2.54
-     - 36.0
-   * - sf_085C_1v62
-     - -0.12
-     - 0.22
-     - 2.63
+     - -0.45
+     - 0.49
+     - 2.84
      - 36.1
+   * - sf_085C_1v62
+     - -0.36
+     - 0.45
+     - 2.89
+     - 36.4
 
 .. list-table:: Differential at sense enable, worse of rows 0 and 15
    :header-rows: 1
@@ -45,30 +45,30 @@
      - Nominal cell, model (mV)
      - Model error (%)
    * - tt_025C_1v80
-     - 357
+     - 454
      - 233
-     - 242
-     - 2.6
+     - 243
+     - 3.3
    * - ss_m20C_1v62
-     - 286
-     - 208
-     - 215
-     - 3.5
+     - 390
+     - 221
+     - 232
+     - 2.2
    * - ff_085C_1v98
-     - 409
+     - 503
+     - 239
      - 251
-     - 263
-     - 5.2
+     - 5.0
    * - fs_m20C_1v62
-     - 236
-     - 215
-     - 220
-     - 2.4
-   * - sf_085C_1v62
-     - 358
+     - 296
      - 212
-     - 223
-     - 2.1
+     - 219
+     - 1.7
+   * - sf_085C_1v62
+     - 475
+     - 220
+     - 234
+     - 3.8
 
 .. list-table:: Mismatch and noise: transistors from 30 fixed-seed samples where CI runs them, the model at every corner
    :header-rows: 1
@@ -82,34 +82,34 @@
      - Input noise, .noise estimate (uV rms)
    * - tt_025C_1v80
      - 4.92
-     - 5.35
+     - 5.34
      - not run
      - 5.4
-     - 683
+     - 645
    * - ss_m20C_1v62
      - not run
-     - 4.90
+     - 4.84
      - not run
      - 9.2
-     - 526
+     - 516
    * - ff_085C_1v98
      - not run
-     - 5.79
+     - 5.83
      - not run
      - 3.2
-     - 830
+     - 837
    * - fs_m20C_1v62
      - not run
      - 4.99
-     - 8.8
+     - 9.0
      - 7.5
-     - 515
+     - 516
    * - sf_085C_1v62
      - not run
-     - 5.62
+     - 5.56
      - not run
-     - 7.3
-     - 753
+     - 7.4
+     - 746
 
 .. list-table:: Supply (macro with the extracted slice)
    :header-rows: 1
@@ -120,7 +120,7 @@
      - Value
    * - active power, 50 MHz, reads and writes alternating
      - tt_025C_1v80
-     - 254 uW
+     - 293 uW
    * - sleep current, controller excluded
      - ff_085C_1v98
-     - 30 nA
+     - 28 nA

@@ -339,3 +339,14 @@ Clock held high in the running sweeps
   stopped-high lines of the log showed GCLK falling 10 ns after the edge with
   SLEEP still low. The flag was corrected, and the figures under Clock
   arbiter, Results, come from the corrected bench.
+
+Planted detector fault stopped the model at the slow corner
+  With the replica word line loaded as a word line, the planted narrow
+  detector pmos made the read at ss_m20C_1v62 drain the bitline to its charge
+  curve's floor, 0.05 V above VSS, and the model refused a read past its
+  curves, so the CI run of 1794bf8 found no figure there and counted the fault
+  as not caught. A node whose curve ends within 0.1 V of VSS is now held at
+  its floor, as the circuit holds it, and a curve that ends higher still
+  stops the model. The patched model bench then gave 491 mV at that corner,
+  past the 400 mV ceiling, with the model within 4.5% of the transistors; the
+  unpatched bench gave the same 232.2 mV as in that CI run.

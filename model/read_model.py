@@ -185,6 +185,10 @@ def replica_slew(i_replica, rbl_drop, k, wordline, v_trip, vdd, start, dt=0.25e-
     return t
 
 
+# the level above VSS below which a charge curve counts as complete
+FLOOR = 0.1
+
+
 def differential(i_cell, i_mux, bitline_drop, dataline_drop, wordline, vdd, start, stop, dt=0.25e-12):
     """Data-line differential at time stop, and the bitline's drop.
 
@@ -209,8 +213,11 @@ def differential(i_cell, i_mux, bitline_drop, dataline_drop, wordline, vdd, star
         d_bl, d_dl = rates(t + step / 2, q_bl + d_bl * step / 2, q_dl + d_dl * step / 2)
         q_bl, q_dl = q_bl + d_bl * step, q_dl + d_dl * step
         t += step
-    if q_bl > bitline_drop.x[-1] or q_dl > dataline_drop.x[-1]:
-        raise ValueError("the read runs past the measured charge curves")
+    # A node whose curve ends near VSS is held there, as in the circuit, where the
+    # cell's current dies out; a curve that ends higher leaves the swing unknown.
+    for charge, drop in ((q_bl, bitline_drop), (q_dl, dataline_drop)):
+        if charge > drop.x[-1] and vdd - drop.y[-1] > FLOOR:
+            raise ValueError("the read runs past the measured charge curves")
     return float(dataline_drop(q_dl)), float(bitline_drop(q_bl))
 
 

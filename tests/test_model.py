@@ -238,3 +238,14 @@ def test_a_failed_measure_stops_the_bench(tmp_path):
         model_bench.run(FAILED_MEASURE_DECK, tmp_path, "failed_measure")
     passing = FAILED_MEASURE_DECK.replace("meas tran t_over when v(a)=5 rise=1\n", "")
     assert rm.figure(model_bench.run(passing, tmp_path, "measured"), "t_half") == pytest.approx(1.5e-9, rel=0.01)
+
+
+def test_differential_holds_a_node_whose_curve_reaches_vss():
+    # curves that take both nodes to 0.05 V from VSS; a long read drains them to their ends
+    bitline, dataline = linear_charge(15e-15, VDD - 0.05), linear_charge(25e-15, VDD - 0.05)
+    dv, bl_drop = rm.differential(flat_surface(100e-6), resistor(1e3), bitline, dataline, always_on, VDD, 0.0, 5e-9)
+    assert bl_drop == pytest.approx(VDD - 0.05)
+    assert 0 < dv <= VDD - 0.05
+    stopped_high = linear_charge(15e-15, VDD - 0.3)
+    with pytest.raises(ValueError, match="runs past"):
+        rm.differential(flat_surface(100e-6), resistor(1e3), stopped_high, dataline, always_on, VDD, 0.0, 5e-9)

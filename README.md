@@ -51,17 +51,112 @@ the self-timer and its replica column in doc/self_timer.rst, and the read model 
 
 ## Results
 
-The table below is from one run of `.ci/run` on a clean clone of commit CICOMMIT on this machine
-(8 cores, empty HOME), which took CIMINUTES minutes and ended CIVERDICT, with the project's CITESTS
-tests passing and an empty pending list. It gives each row of both configurations at its worst
-point; the Netlist column says whether the figure comes from the schematic or from a netlist with
-an extracted cell (the read slice, vt_slice), and the Python model's rows come from the model bench.
-The sense offset is untrimmed. The run-time table is of the same run, from the run folders' file
-times (scripts/run_times.py), with other runs sharing the machine, so a run's wall time overstates
-its CPU time. The datasheet's per-corner tables and plots (doc/datasheet_figures.rst) are written
+The table below is from one run of `.ci/run` on a clean clone of commit 1794bf8 on this machine
+(8 cores, empty HOME), which took 66 minutes. It ended SIGNOFF PASS for vt_slice and SIGNOFF FAIL
+for vantram: every row was met, but the planted fault narrow_detector_pmos was not counted as
+caught, because the model bench stopped at ss_m20C_1v62 on the faulty circuit (doc/failures.rst,
+"Planted detector fault stopped the model at the slow corner"). That was mended in the next
+commits, and the patched model bench at that corner then failed model_dv_sae_max as it should
+(491 mV), but the whole of CI was not run again. The project's tests did not run in that CI run,
+because `make test` stops when a configuration fails; run alone on the mended commit, all 114
+passed.
+
+The table gives each row of both configurations at its worst point. Its Netlist column is the
+sign-off command's: "schematic" for the macro configuration, whose benches simulate the drawn
+slice vt_slice extracted inside an otherwise schematic macro (row slice_extracted counts the 345
+wire capacitors of the simulated slice), and "layout" for the slice's own configuration; the rows
+whose names start with model_ come from the Python model. The sense offset is untrimmed. The
+run-time table is of the same run, from the run folders' file times (scripts/run_times.py). The
+Makefile never runs more simulations than cores, so the wall times stand for CPU time: their sum,
+312 minutes, is 4% over the budget of 300 CPU minutes, after the arbitration bench (32 minutes)
+and the new sleep-entry cases (about 15) were added. The longest run, a march at 22.6 minutes, is
+within 25. The datasheet's per-corner tables and plots (doc/datasheet_figures.rst) are written
 from the same run by `make plots`.
 
-RESULTSTABLE
+<!-- written by scripts/results_table.py from the CI run of 1794bf8; do not edit -->
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| function_tt | at most 0 bits | 0 bits | tt_025C_1v80 | schematic | met |
+| function | at most 0 bits | 0 bits | tt_025C_1v80 | schematic | met |
+| tcq | at most 6 ns | 3.581 ns | ss_m20C_1v62 | schematic | met |
+| tcq_stretch | at most 4 ns | 3.581 ns | ss_m20C_1v62 | schematic | stretch, met |
+| bl_diff | at least 100 mV | 295.6 mV | fs_m20C_1v62 | schematic | met |
+| offset | at most 10 mV | 4.921 mV | tt_025C_1v80, sigma of 30 samples | schematic | met |
+| wake | at most 40 ns | 38.04 ns | ss_m20C_1v62 | schematic | met |
+| sleep_current | at most 2 uA | 0.02839 uA | ff_085C_1v98 | schematic | met |
+| sleep_retention | at most 0 bits | 0 bits | ff_085C_1v98 | schematic | met |
+| active_power | at most 400 uW | 292.6 uW | tt_025C_1v80 | schematic | met |
+| rsnm_stretch | at least 150 mV | 244 mV | sf_085C_1v62 | schematic | stretch, met |
+| model_agreement | at most 15 % | 5.015 % | ff_085C_1v98 | schematic | met |
+| logic_bench | at most 0 checks | 0 checks | tt_025C_1v80 | configured | met |
+| logic_reset | at most 0 samples | 0 samples | tt_025C_1v80 | configured | met |
+| flow_violations | at most 0 markers | 0 markers | tt_025C_1v80 | configured | met |
+| flow_setup_slack | at least 0 ns | 1.11 ns | tt_025C_1v80 | configured | met |
+| flow_hold_slack | at least 0 ns | 0.2586 ns | tt_025C_1v80 | configured | met |
+| bitcell_leakage | at most 3.7 nA | 0.07435 nA | ff_085C_1v98 | schematic | met |
+| bitcell_read_current | at least 20 uA | 83.94 uA | ss_m20C_1v62 | schematic | stretch, met |
+| write_margin | at least 0 mV | 493.6 mV | fs_m20C_1v62 | schematic | met |
+| write_flip | at most 1 ns | 0.1627 ns | fs_m20C_1v62 | schematic | stretch, met |
+| replica_cap_match | at most 5 % | 3.042 % | ff_085C_1v98 | schematic | met |
+| slice_extracted | at least 1 capacitors | 345 capacitors | tt_025C_1v80 | schematic | met |
+| weak_cell_ratio | at most 0.9  | 0.7828  | ff_085C_1v98 | schematic | stretch, met |
+| timer_read_errors | at most 0 bits | 0 bits | tt_025C_1v80 | schematic | met |
+| timer_untracked_share | at most 0.5  | 0.4392  | sf_085C_1v62 | schematic | met |
+| timer_dv_sae_row0_min | at least 150 mV | 213.4 mV | fs_m20C_1v62 | schematic | met |
+| timer_dv_sae_row0_max | at most 400 mV | 244.2 mV | ff_085C_1v98 | schematic | met |
+| timer_dv_sae_row15_min | at least 150 mV | 212.2 mV | fs_m20C_1v62 | schematic | met |
+| timer_dv_sae_row15_max | at most 400 mV | 239.1 mV | ff_085C_1v98 | schematic | met |
+| timer_mismatch_read_errors | at most 0 bits | 0 bits | fs_m20C_1v62 sample 1 | schematic | met |
+| timer_rep_sigma_row0 | at most 0.013 ns | 0.006477 ns | fs_m20C_1v62, sigma of 30 samples | schematic | stretch, met |
+| timer_rep_sigma_row15 | at most 0.013 ns | 0.009013 ns | fs_m20C_1v62, sigma of 30 samples | schematic | stretch, met |
+| timer_dv_trip_row0 | at least 100 mV | 122.2 mV | fs_m20C_1v62 | schematic | stretch, met |
+| timer_dv_sae_row0 | at least 180 mV | 213.4 mV | fs_m20C_1v62 | schematic | stretch, met |
+| timer_dv_trip_row15 | at least 100 mV | 119.1 mV | fs_m20C_1v62 | schematic | stretch, met |
+| timer_dv_sae_row15 | at least 180 mV | 212.2 mV | fs_m20C_1v62 | schematic | stretch, met |
+| opposite_read_errors | at most 0 bits | 0 bits | tt_025C_1v80 | schematic | met |
+| wake_gclk_pulse | at least 9 ns | 9.759 ns | fs_m20C_1v62 | schematic | met |
+| wake_vvdd_min | at least 90 % | 97.45 % | ff_085C_1v98 | schematic | met |
+| sleep_pin_current | at most 0.01 uA | 4.817e-05 uA | ff_085C_1v98 | schematic | met |
+| sleep_settled | at most 5 % | 2.611 % | ff_085C_1v98 | schematic | met |
+| sleep_entry_errors | at most 0 bits | 0 bits | ss_m20C_1v62 t_entry=-1n | schematic | met |
+| sleep_entry_stopped_errors | at most 0 bits | 0 bits | ss_m20C_1v62 stopped=1 | schematic | met |
+| address_errors | at most 0 bits | 0 bits | tt_025C_1v80 | schematic | met |
+| input_setup | at most 1 ns | -0.252 ns | ff_085C_1v98 | schematic | met |
+| input_hold | at most 1 ns | 0.6328 ns | ss_m20C_1v62 | schematic | met |
+| powerup_errors | at most 0 bits | 0 bits | tt_025C_1v80 | schematic | met |
+| model_dv_sae_min | at least 150 mV | 218.8 mV | fs_m20C_1v62 | schematic | met |
+| model_dv_sae_max | at most 400 mV | 251.1 mV | ff_085C_1v98 | schematic | met |
+| model_rep_sigma | at most 13 ps | 9.235 ps | ss_m20C_1v62 | schematic | stretch, met |
+| model_offset_sigma | at most 10 mV | 5.829 mV | ff_085C_1v98 | schematic | stretch, met |
+| model_noise_estimate | at most 1000 uV | 836.9 uV | ff_085C_1v98 | schematic | stretch, met |
+| arbiter_split_captures | at most 0 runs | 0 runs | ss_m20C_1v62 | schematic | met |
+| arbiter_runt_pulses | at most 0 pulses | 0 pulses | ss_m20C_1v62 | schematic | met |
+| arbiter_entry_misses | at most 0 runs | 0 runs | ss_m20C_1v62 | schematic | met |
+| slice_offset | at most 10 mV | 4.93 mV | tt_025C_1v80, sigma of 30 samples | layout | met |
+
+| Configuration | Bench | Runs | Longest run (min) | All runs (CPU min) |
+|---|---|---|---|---|
+| vantram | address | 2 | 7.3 | 14.3 |
+| vantram | arbiter | 2 | 16.3 | 31.6 |
+| vantram | bitcell | 5 | 0.0 | 0.0 |
+| vantram | ctrl_bench | 1 | 0.9 | 0.9 |
+| vantram | ctrl_flow | 1 | 1.2 | 1.2 |
+| vantram | march | 5 | 22.6 | 106.2 |
+| vantram | model | 5 | 1.3 | 6.1 |
+| vantram | offset | 30 | 0.2 | 3.8 |
+| vantram | power | 5 | 3.4 | 16.2 |
+| vantram | powerup | 5 | 2.2 | 10.0 |
+| vantram | read | 5 | 2.8 | 13.4 |
+| vantram | rsnm | 5 | 0.0 | 0.1 |
+| vantram | setup_hold | 5 | 3.1 | 14.6 |
+| vantram | sleep | 1 | 14.1 | 14.1 |
+| vantram | sleep_entry | 16 | 2.5 | 37.2 |
+| vantram | timer | 5 | 1.0 | 4.7 |
+| vantram | timer_mc | 30 | 0.7 | 14.6 |
+| vantram | wake | 5 | 2.8 | 13.4 |
+| vantram | wmargin | 1 | 0.8 | 0.8 |
+| vt_slice | offset | 30 | 0.4 | 8.3 |
+| all | | | | 312 |
 
 ### Known limits of these figures
 
