@@ -56,19 +56,20 @@ Pins
      - The controller's supply, on the same rail as VDD, a pin of its own so
        that its current can be measured apart.
 
-A, D and WE change while CLK is low and meet setup and hold around the rising
-edge. An access that has started always completes. SLEEP and the clock meet
-in an arbiter, which decides between CLK rising and the stop: if SLEEP rises
-well before an edge, the edge starts no access, and if it rises well after, the
-edge's access is performed and completes normally. Within the arbitration
-window between the two (SLEEP from 19 ps before to 3 ps after the edge at the pins, found in 10 ps steps at
-ss_m20C_1v62 and ff_085C_1v98 by the arbiter bench on commit 9644f69), the edge starts a whole access or none,
-and the access, where there is one, may start late while the arbiter resolves
-(GCLK rose up to 0.89 ns after CLK at ss_m20C_1v62 in that run, against 0.65 ns
-with SLEEP clear of the edge). A host that may raise SLEEP near an edge must therefore hold A,
-D and WE until CLK falls after that edge. The host must not count on an edge
-after it raises SLEEP. The array powers up holding random data, and the macro
-wakes by itself if SLEEP is low at power-up.
+A, D and WE must change only while CLK is low, so that they are steady through
+the setup and hold around the rising edge. An access that has started always
+completes. SLEEP and the clock meet in an arbiter, which decides between CLK
+rising and the stop: if SLEEP rises well before an edge, the edge starts no
+access, and if it rises well after, the edge's access is performed and
+completes normally. Within the arbitration window between the two (SLEEP from
+19 ps before to 3 ps after the edge at the pins, found in 10 ps steps at
+ss_m20C_1v62 and ff_085C_1v98 by the arbiter bench on commit 9644f69), the edge
+starts a whole access or none, and the access, where there is one, may start
+late while the arbiter resolves (GCLK rose up to 0.89 ns after CLK at
+ss_m20C_1v62 in that run, against 0.65 ns with SLEEP clear of the edge), which
+the rule for A, D and WE above already covers. The host must not count on an
+edge after it raises SLEEP. The array powers up holding random data, and the
+macro wakes by itself if SLEEP is low at power-up.
 
 Operation
 ---------
@@ -129,9 +130,16 @@ Timing and electrical figures
 The per-corner figures are in the tables below, written by
 ``scripts/plot_datasheet.py`` from the figures of one whole sign-off run. The
 setup and hold of A, D and WE are taken at a 10% push-out of the input
-register's clock-to-Q, for both data edges, at the CLK pin. The arbiter and
-the clock gate delay GCLK by about 0.65 ns at ss_m20C_1v62, so data may still change shortly after CLK
-rises: a negative setup is the true figure. tcq is the worst read of both data
+register's clock-to-Q, for both data edges, from the start of the data
+source's 100 ps ramp to the middle of the clock source's ramp, so the listed
+hold is 50 ps shorter than a half-rail to half-rail figure and the setup 50 ps
+longer. The arbiter and the clock gate delay GCLK by about 0.65 ns at
+ss_m20C_1v62, so the register still captures data that changes shortly
+after CLK rises: a negative setup is the true figure. The controller's cells
+in that bench come from the kit's standard-cell netlists, which carry no
+junction areas or cell wiring, so GCLK comes later on silicon and the hold
+there is longer than listed. A host must therefore keep to the pin rule above
+and not time its data to the listed hold. tcq is the worst read of both data
 values from the CLK pin to Q at half the rail.
 
 .. include:: datasheet_figures.rst

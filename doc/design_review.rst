@@ -396,9 +396,8 @@ A7). Each finding was checked before the design was changed.
        after the pins' hold time; at ss cold a 1 ps meet delays the grant by
        0.69 ns.
      - serious
-     - The datasheet's rule: where SLEEP may rise within the arbitration
-       window of an edge, A, D and WE must stay until CLK falls. A grant
-       later than CLK's fall is lost, so no access starts.
+     - The datasheet's rule: A, D and WE change only while CLK is low. A
+       grant later than CLK's fall is lost, so no access starts.
      - arbiter bench prints the longest grant delay (``grant_delay_max_ns``,
        0.89 ns at ss_m20C_1v62 against 0.65 ns clear of the edge, commit
        9644f69); the resolution below its 10 ps step is not simulated

@@ -170,7 +170,7 @@ from the same run by `make plots`.
   real bitline does not see; the timer rows are met with it (design review, finding C5).
 - The arbitration bench steps SLEEP against CLK by 10 ps. The arbiter's resolution below that
   step, whose delay grows without bound as the two edges meet, is not simulated; the datasheet's
-  rule that A, D and WE stay until CLK falls after an edge that SLEEP may meet covers it.
+  rule that A, D and WE change only while CLK is low covers it.
 - The VGOOD comparator of vt_pgood trips at 87 to 91% of VDD over the corners in its block bench
   (doc/crossings.rst), not at 90% exactly; the wake bench's row on VVDD during the first access
   holds at 97% or more.
