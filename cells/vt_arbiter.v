@@ -24,8 +24,8 @@ module vt_arbiter #(
   real won_at = 0.0;
   int ticket = 0;
   int ties = 0;
-  int decisions[2] = '{0, 0};
-  bit requested[2] = '{0, 0};
+  int decisions[2];
+  bit requested[2];
   logic clock_was = 1'bx;
   logic stop_was = 1'bx;
 
@@ -108,7 +108,8 @@ module vt_arbiter #(
     if ($isunknown(CLK) || $isunknown(STOP)) begin
       ticket++;
       owner = FREE;
-      requested = '{0, 0};
+      requested[0] = 0;
+      requested[1] = 0;
       CLK_GRANT = 1'bx;
       STOP_GRANT = 1'bx;
     end else begin

@@ -282,6 +282,16 @@ Arbiter model granted both sides
   now a nonblocking assignment with a delay, and a grant shows only if the
   ticket it carries is still the latest.
 
+Arbiter model did not elaborate under Icarus 12
+  With /usr/bin first on PATH, the controller's testbench ran the
+  distribution's Icarus 12, which rejects the model's array assignment
+  patterns (``'{0, 0}``) and stopped with 69 elaboration errors. The arrays
+  now start at their default zero and are cleared one element at a time. The
+  testbench printed the same lines under Icarus 12 and 13 at tt_025C_1v80.
+  CI also failed there before the testbench, because the distribution's
+  python3 refuses pip installs, so .ci/run now installs into a venv of its
+  own.
+
 Controller's done flop unconstrained
   After the arbiter's grants became inputs, ctrl_flow stopped on
   ``done$_DFF_PN0_/D`` as an unconstrained endpoint, because CLK_GRANT had no
