@@ -57,9 +57,12 @@ for vantram: every row was met, but the planted fault narrow_detector_pmos was n
 caught, because the model bench stopped at ss_m20C_1v62 on the faulty circuit (doc/failures.rst,
 "Planted detector fault stopped the model at the slow corner"). That was mended in the next
 commits, and the patched model bench at that corner then failed model_dv_sae_max as it should
-(491 mV), but the whole of CI was not run again. The project's tests did not run in that CI run,
-because `make test` stops when a configuration fails; run alone on the mended commit, all 114
-passed.
+(491 mV). The project's tests did not run in that CI run, because `make test` stops when a
+configuration fails. A later run of `.ci/run` on a clean clone of 584148a, which changed only
+documents, ended SIGNOFF PASS for both configurations with every row met and every planted fault
+caught, and all 114 tests passed. It took 137 minutes and 633 CPU minutes on this machine, whose
+benches ran 1.5 to 3 times slower that day than in the run of the table (the power bench 5.2
+against 3.4 minutes, the arbitration bench 48 against 16 minutes a corner).
 
 The table gives each row of both configurations at its worst point. Its Netlist column is the
 sign-off command's: "schematic" for the macro configuration, whose benches simulate the drawn
@@ -68,9 +71,10 @@ wire capacitors of the simulated slice), and "layout" for the slice's own config
 whose names start with model_ come from the Python model. The sense offset is untrimmed. The
 run-time table is of the same run, from the run folders' file times (scripts/run_times.py). The
 Makefile never runs more simulations than cores, so the wall times stand for CPU time: their sum,
-312 minutes, is 4% over the budget of 300 CPU minutes, after the arbitration bench (32 minutes)
-and the new sleep-entry cases (about 15) were added. The longest run, a march at 22.6 minutes, is
-within 25. The datasheet's per-corner tables and plots (doc/datasheet_figures.rst) are written
+312 minutes, is 25% over the budget of 250 CPU minutes, after the arbitration bench (32 minutes)
+and the new sleep-entry cases (about 15) were added. The longest march, at 22.6 minutes, is over
+the marches' 18 minutes, and the arbitration bench's 16.3 minutes is over the 16 of every other
+run. These misses are listed in signoff/pending. The datasheet's per-corner tables and plots (doc/datasheet_figures.rst) are written
 from the same run by `make plots`.
 
 <!-- written by scripts/results_table.py from the CI run of 1794bf8; do not edit -->
